@@ -1,0 +1,61 @@
+PDK_ROOT ?= /opt/pdk
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all rtl sim test signoff check clean cal-bench cal-reset cal-flow
+
+all: rtl
+
+rtl: build/vq_cal build/vq_cal_synth.v
+
+# the clock-gate cell comes from the kit's own Verilog model
+build/vq_cal: rtl/vq_cal.sv
+	mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s vq_cal -o $@ \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $<
+
+# gate-level netlist for the Liberty leakage estimate of the pd bench
+LEAKAGE_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+build/vq_cal_synth.v: rtl/vq_cal.sv
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LEAKAGE_LIB); read_slang $< --top vq_cal; \
+		synth -top vq_cal -flatten; dfflibmap -liberty $(LEAKAGE_LIB); \
+		abc -liberty $(LEAKAGE_LIB); opt_clean -purge; write_verilog -noattr -noexpr $@"
+
+IVERILOG_CELLS = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 \
+	$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+
+build/vq_cal_tb: rtl/vq_cal.sv tb/vq_cal_tb.sv
+	mkdir -p build
+	$(IVERILOG_CELLS) -s vq_cal_tb -o $@ rtl/vq_cal.sv tb/vq_cal_tb.sv
+
+build/vq_cal_reset_tb: rtl/vq_cal.sv tb/vq_cal_reset_tb.sv
+	mkdir -p build
+	$(IVERILOG_CELLS) -s vq_cal_reset_tb -o $@ rtl/vq_cal.sv tb/vq_cal_reset_tb.sv
+
+cal-bench: build/vq_cal_tb
+	vvp -n $<
+
+cal-reset: build/vq_cal_reset_tb
+	vvp -n $<
+
+cal-flow:
+	scripts/cal_flow.sh
+
+sim: rtl
+	signoff sim signoff/modulator.toml wake --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/modulator.toml
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

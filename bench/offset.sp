@@ -1,0 +1,43 @@
+comparator offset, ramp through the low-pass source impedance
+
+.include ../cir/vq_strongarm.sp
+
+.param vcm={0.2*vdd} span=20m cycles=200 period=40n start=60n
+
+vdd vdd 0 {vdd}
+von on 0 {vdd}
+
+* clock with a buffer-like edge
+vclk clk_src 0 pulse(0 {vdd} {start+0.005n} 0.2n 0.2n {period/2-0.2n} {period})
+rclk clk_src clkc 300
+
+* differential ramp of 0.1 mV per clock cycle from -10 mV to +10 mV
+vinp cm_p 0 pwl(0 {vcm-span/4} {start} {vcm-span/4} {start+cycles*period} {vcm+span/4})
+vinn cm_n 0 pwl(0 {vcm+span/4} {start} {vcm+span/4} {start+cycles*period} {vcm-span/4})
+
+* same ladder as in vq_detector
+xr1p cm_p mid_p 0 sky130_fd_pr__res_high_po w=0.35 l=29
+xr1n cm_n mid_n 0 sky130_fd_pr__res_high_po w=0.35 l=29
+xc1p mid_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+xc1n mid_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+xr2p mid_p inp 0 sky130_fd_pr__res_high_po w=0.35 l=21.1
+xr2n mid_n inn 0 sky130_fd_pr__res_high_po w=0.35 l=21.1
+xc2p inp 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xc2n inn 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+xdut vdd 0 on clkc inp inn cmp vq_strongarm
+
+.tran 0.1n 8.1u
+
+.control
+run
+let vdiff = v(inp) - v(inn)
+meas tran t_first when v(cmp)=0.9 rise=1
+* the decision was taken at the last rising clock edge before cmp rose
+let edge = 60n + 0.005n + 0.1n + floor((t_first - 60.105n) / 40n) * 40n
+meas tran vdec find vdiff at=$&edge
+let offset = vdec * 1000
+echo "offset_mv = $&offset"
+.endc
+
+.end

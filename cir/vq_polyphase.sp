@@ -1,0 +1,57 @@
+.subckt vq_polyphase vdd vss bp bn nbias on vtrim_i vtrim_q t0 t90 t180 t270
+* first stage
+xr1a bp mid_a vss sky130_fd_pr__res_high_po w=2.85 l=6.7 ; 885 ohm, a high level eases the followers' slew
+xr1b bp mid_b vss sky130_fd_pr__res_high_po w=2.85 l=6.7
+xr1c bn mid_c vss sky130_fd_pr__res_high_po w=2.85 l=6.7
+xr1d bn mid_d vss sky130_fd_pr__res_high_po w=2.85 l=6.7
+xc1a bp mid_b sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 ; 79 fF, set with the stage loads for zero skew at mid-scale
+xc1b bp mid_c sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xc1c bn mid_d sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xc1d bn mid_a sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+
+* second stage
+xr2a mid_a out_a vss sky130_fd_pr__res_high_po w=2.85 l=10.1 ; 1.27 kohm
+xr2b mid_b out_b vss sky130_fd_pr__res_high_po w=2.85 l=10.1
+xr2c mid_c out_c vss sky130_fd_pr__res_high_po w=2.85 l=10.1
+xr2d mid_d out_d vss sky130_fd_pr__res_high_po w=2.85 l=10.1
+xc2a mid_a out_b sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; 60 fF
+xc2b mid_b out_c sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xc2c mid_c out_d sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xc2d mid_d out_a sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* trim shunts
+xsa out_a vtrim_i mid_a vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 ; about 10 deg each way at 14 mV per code
+xsb out_b vtrim_q mid_b vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
+xsc out_c vtrim_i mid_c vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
+xsd out_d vtrim_q mid_d vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
+
+* gate bias
+xrgt vdd gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=7 ; about 100 uA
+xgrep gate_bias gate_bias rep_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; amplifier density, tracks its vgs
+xrgs rep_s foot vss sky130_fd_pr__res_high_po w=0.35 l=2.5 ; about 0.3 V across the tails
+xgsw foot on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the string in power-down, on sees a gate only
+xcgb gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* coupling
+xcca out_a gate_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.39 pF with 66 kohm, 26 ns
+xccb out_b gate_b sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xccc out_c gate_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xccd out_d gate_d sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrba gate_bias gate_a vss sky130_fd_pr__res_high_po w=0.35 l=70 ; 66 kohm
+xrbb gate_bias gate_b vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrbc gate_bias gate_c vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrbd gate_bias gate_d vss sky130_fd_pr__res_high_po w=0.35 l=70
+
+* amplifier pairs
+* each amplifier inverts, so the taps are named by their measured carrier phase
+xma t0 gate_a tail_ac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1 mA, wider loads the polyphase more than it adds gain
+xmc t180 gate_c tail_ac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb t90 gate_b tail_bd vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmd t270 gate_d tail_bd vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xta tail_ac nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mA
+xtb tail_bd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mA
+xla vdd t0 vss sky130_fd_pr__res_high_po w=5.73 l=8 ; 514 ohm, about 1.5 times the reactance of the tap load
+xlb vdd t90 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xlc vdd t180 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xld vdd t270 vss sky130_fd_pr__res_high_po w=5.73 l=8
+.ends

@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who worked
+concrete cases by hand. A second reading of the plan added cases D1 and D2. Each finding below is
+fixed in the plan or in the design, and names the test or run that covers it. Where that test is
+not built yet, the finding stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Phase error read as the largest deviation from a 90 degree grid after removing the mean
+       rotation. Symbols at 0, 95, 180 and 275 degrees read 2.5 degrees, so a 9.9 degree I/Q skew
+       passed the 5 degree row.
+     - serious
+     - Phase error is the largest deviation of the spacing between adjacent symbols from 90
+       degrees, in every bench.
+     - ``tests/test_vq_measure.py``: 0/95/180/275 reads 5.0, a 3 degree 0/180 imbalance reads
+       3.0, a rotated grid still reads 5.0, reversed order reads 180.
+   * - R2
+     - In power-down the logic was only held in reset, so about 16 flops clocked at 25 MHz drew
+       10 to 12 uA at ff, 105 C, 1.98 V, which d_cosim cannot show.
+     - serious
+     - The kit's clock-gate cell (``sky130_fd_sc_hd__dlclkp_1``) stops the clock ahead of every
+       flop while ``pd`` is high. The pd bench simulates that cell from the kit's SPICE with the
+       clock running.
+     - ``powerdown_current`` on the pd bench. The Liberty leakage estimate of the logic and the
+       logic bench's check that no flop toggles in power-down are not built yet.
+   * - R3
+     - ``ibias`` clamped to vss in power-down kept the external 50 uA flowing.
+     - serious
+     - A series switch opens the pin in power-down and the mirror gate is pulled to vss. The pd
+       bench feeds ``ibias`` from a PMOS on the same vdd.
+     - ``powerdown_current`` on the pd bench.
+   * - R4
+     - A 30 ns low glitch on ``en`` between clock edges turned the analog off while the logic
+       never saw it, and the search finished on a collapsing DAC.
+     - serious
+     - ``en`` low clears the enable synchroniser asynchronously, so ``active`` drops with the
+       glitch and the calibration restarts. The core stays on while ``en`` or ``active`` is high.
+       When ``active`` falls the code returns to 10000 and the counter and ``done`` clear.
+     - Logic bench and the mode-change run at tt, both not built yet.
+   * - R5
+     - Wake-up on an edge of ``en`` missed ``en`` rising before ``pd`` fell, and a second enable
+       transmitted unmuted during start-up.
+     - serious
+     - Wake-up starts on the level of ``active``. The synchronisers are held by ``pd``. The
+       selector is unmuted by ``done & !cal_error & en & !pd`` in the analog core.
+     - Logic bench and the mode-change run at tt, both not built yet.
+   * - R6
+     - With no carrier the search ran to code 0 or 31 and ``done`` rose with nothing said.
+     - serious
+     - A search that ends at code 0 or 31 raises ``cal_error`` and keeps the output muted. The
+       carrier must be present before the search starts.
+     - Logic bench and the mode-change run without a carrier, both not built yet.
+   * - R7
+     - ``t_ready`` ended when the output stayed within 1 dB of its final amplitude, which the
+       later symbols' own imbalance pushed past 1.2 us.
+     - serious
+     - The first symbol is held 100 ns after ``done`` and ``t_ready`` is measured against its own
+       settled amplitude.
+     - ``tests/test_vq_measure.py``: a ramped envelope with a known settling time and a 3 dB dip
+       after the first symbol; the wake bench refuses a record whose first symbol is held less
+       than 100 ns.
+   * - R8
+     - The detector's two mixer ports were coupled with different phase shifts, so the search
+       nulled 1.7 degrees away from quadrature at the taps.
+     - serious
+     - Both ports' coupling networks are matched in phase.
+     - The project row ``detector_null`` (at most 0.5 degrees) on the detector bench, at every
+       corner.
+   * - R9
+     - The locked rows needed about 270 CPU minutes of wake-length runs, over the CI limit on two
+       cores.
+     - serious
+     - A wake run within 6 CPU minutes at tt (at most 200 MOS in the core, the step capped at
+       1/25 of the carrier period, only the needed nodes saved). Openloop, trim and detector runs
+       start from the settled operating point.
+     - CPU time of the wake run recorded in the README; CI wall time recorded at each landing.
+   * - R10
+     - The calibrated budget took half a step of quantisation, the offset at the typical gain and
+       a single-pole low-pass, and summed to 4.1 degrees, not 3.2.
+     - minor
+     - One step of quantisation, offset sigma 1.2 mV at 4 mV/deg, a two-pole low-pass; the sum is
+       3.5 degrees.
+     - ``phase_error_calibrated``, ``detector_gain`` and ``detector_offset``.
+   * - D1
+     - The supply rises with ``pd`` low and ``en`` high. The reset synchroniser can power up
+       released, and ``active`` and ``done`` can power up high with any code, so the output is
+       unmuted with an uncalibrated code indefinitely.
+     - serious
+     - The pin table requires ``pd`` high while vdd ramps, until vdd is within its range. A
+       power-on reset inside the IP is not built.
+     - The reset test, not built yet.
+   * - D2
+     - ``en`` low for 20 ns across one clock edge while ``done`` is high. With a sampled
+       synchroniser ``done`` stayed high for up to two cycles after ``en`` returned, so the host
+       took the old ``done`` for the new one and lost the start of its packet.
+     - serious
+     - ``en`` low clears the enable synchroniser at once, and the ``done`` pin is the done flag
+       gated by ``active``, so ``done`` falls with ``en`` and rises only after the new search.
+     - Logic bench, not built yet.

@@ -1,0 +1,346 @@
+"""Symbol phase, amplitude and ready time of the modulator output.
+
+Every figure comes from a least-squares fit at the carrier over whole carrier
+cycles, on the transient resampled to a uniform grid.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+SAMPLES_PER_CYCLE = 32
+SETTLE_SKIP_S = 15e-9
+FIRST_SYMBOL_HOLD_S = 100e-9
+FIRST_SYMBOL_WINDOW_S = 40e-9
+READY_TOLERANCE_DB = 1.0
+ORDER_TOLERANCE_DEG = 45.0
+
+# Gray coding of (i_data, q_data) to the nominal symbol phase
+GRAY_PHASE = {(0, 0): 0, (0, 1): 90, (1, 1): 180, (1, 0): 270}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def wrap_deg(angle):
+    """Angle folded into (-180, 180]."""
+    folded = math.fmod(angle, 360.0)
+    if folded <= -180.0:
+        folded += 360.0
+    elif folded > 180.0:
+        folded -= 360.0
+    return folded
+
+
+def resample_cycles(time, value, fc, start, stop):
+    """Value on a uniform grid, one row per whole carrier cycle from start."""
+    period = 1.0 / fc
+    cycles = int(math.floor((stop - start) / period + 1e-9))
+    if cycles < 1:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s holds no whole carrier cycle")
+    if start < time[0] or start + cycles * period > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the data")
+    grid = start + np.arange(cycles * SAMPLES_PER_CYCLE) * (period / SAMPLES_PER_CYCLE)
+    return np.interp(grid, time, value).reshape(cycles, SAMPLES_PER_CYCLE)
+
+
+def cycle_phasors(rows, fc, start):
+    """Complex phasor a - jb of each row, for A cos(2 pi fc t + phi) = Re(phasor e^(j 2 pi fc t))."""
+    angle = 2 * math.pi * np.arange(SAMPLES_PER_CYCLE) / SAMPLES_PER_CYCLE
+    rotation = np.exp(-1j * 2 * math.pi * fc * start)
+    # over a whole cycle of uniform samples the projection is the least-squares fit
+    return 2.0 / SAMPLES_PER_CYCLE * (rows @ np.exp(-1j * angle)) * rotation
+
+
+def fit_carrier(time, value, fc, start, stop):
+    """Amplitude and phase (deg) of value = A cos(2 pi fc t + phi) + offset.
+
+    The window is cut to a whole number of carrier cycles from its start.
+    """
+    rows = resample_cycles(time, value, fc, start, stop)
+    phasor = cycle_phasors(rows, fc, start).mean()
+    return abs(phasor), math.degrees(np.angle(phasor))
+
+
+def spacing_errors(phases):
+    """Deviation from 90 degrees of each adjacent spacing, last to first included."""
+    count = len(phases)
+    return [wrap_deg(phases[(k + 1) % count] - phases[k]) - 90.0 for k in range(count)]
+
+
+def phase_error(phases):
+    """Largest deviation of adjacent-symbol spacing from 90 degrees."""
+    if len(phases) != 4:
+        raise MeasureError(f"expected four symbol phases, got {len(phases)}")
+    return max(abs(error) for error in spacing_errors(phases))
+
+
+def iq_skew(phases):
+    """I/Q skew: mean of the 0-to-90 and 180-to-270 spacings, less 90 degrees."""
+    return 0.5 * (wrap_deg(phases[1] - phases[0]) + wrap_deg(phases[3] - phases[2])) - 90.0
+
+
+def amplitude_imbalance_db(amplitudes):
+    if min(amplitudes) <= 0:
+        raise MeasureError("a symbol has no amplitude")
+    return 20 * math.log10(max(amplitudes) / min(amplitudes))
+
+
+def power_dbm(amplitude, load_ohm=50.0):
+    if amplitude <= 0:
+        raise MeasureError("no output amplitude")
+    return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
+
+
+def symbols_in_order(phases):
+    return all(abs(error) <= ORDER_TOLERANCE_DEG for error in spacing_errors(phases))
+
+
+def crossing_time(time, value, level, rising=True, after=None):
+    """First time value crosses level in the given direction, linearly interpolated."""
+    above = value > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else \
+        np.flatnonzero(~above[1:] & above[:-1])
+    for index in edges:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or crossing >= after:
+            return crossing
+    return None
+
+
+def envelope(time, value, fc, start, stop):
+    """One fitted amplitude per carrier cycle: (cycle end times, amplitudes)."""
+    rows = resample_cycles(time, value, fc, start, stop)
+    period = 1.0 / fc
+    ends = start + period * np.arange(1, rows.shape[0] + 1)
+    return ends, np.abs(cycle_phasors(rows, fc, start))
+
+
+def ready_time(time, value, fc, t_en, t_done, first_symbol_end):
+    """From en to the later of done and the first symbol staying within 1 dB.
+
+    The reference is the first symbol's own settled amplitude, fitted over the
+    last 40 ns before it changes.
+    """
+    settled, _ = fit_carrier(time, value, fc, first_symbol_end - FIRST_SYMBOL_WINDOW_S,
+                             first_symbol_end)
+    ends, amplitudes = envelope(time, value, fc, t_en, first_symbol_end)
+    if len(amplitudes) == 0:
+        raise MeasureError("no carrier cycle between en and the first symbol change")
+    with np.errstate(divide="ignore"):
+        deviation_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-12) / settled))
+    outside = np.flatnonzero(deviation_db > READY_TOLERANCE_DB)
+    settle_end = t_en if len(outside) == 0 else ends[outside[-1]]
+    return max(t_done, settle_end) - t_en
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file (time, value pairs), by the given names."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise MeasureError(f"{path}: expected {2 * len(columns)} columns, got {data.shape[1]}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: non-finite values or time running backwards")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def symbol_windows(time, i_data, q_data, threshold, start):
+    """Runs of constant (i_data, q_data) after start: list of (symbol phase, begin, end)."""
+    keep = time >= start
+    time = time[keep]
+    levels = 2 * (i_data[keep] > threshold).astype(int) + (q_data[keep] > threshold).astype(int)
+    changes = np.flatnonzero(np.diff(levels)) + 1
+    begins = np.concatenate([[0], changes])
+    ends = np.concatenate([changes - 1, [len(time) - 1]])
+    return [(GRAY_PHASE[(levels[b] >> 1, levels[b] & 1)], time[b], time[e])
+            for b, e in zip(begins, ends)]
+
+
+def measure_symbols(table, fc, windows):
+    """Fitted amplitude and phase of each symbol over its settled window."""
+    amplitudes, phases = [], []
+    for _, begin, end in windows:
+        amplitude, phase = fit_carrier(table["time"], table["rf_out"], fc,
+                                       begin + SETTLE_SKIP_S, end)
+        amplitudes.append(amplitude)
+        phases.append(phase)
+    return amplitudes, phases
+
+
+def wake_figures(table, fc, vdd):
+    """Figures of the wake bench from its written transient."""
+    time = table["time"]
+    half = vdd / 2
+    t_en = crossing_time(time, table["en"], half)
+    if t_en is None:
+        raise MeasureError("en never rises")
+    t_done = crossing_time(time, table["done"], half, after=t_en)
+    error_high = bool(np.any(table["cal_error"][time > t_en] > half))
+
+    windows = symbol_windows(time, table["i_data"], table["q_data"], half, 0.0)
+    if len(windows) != 4:
+        raise MeasureError(f"expected four symbols, found {len(windows)}")
+    first_end = windows[0][2]
+    figures = {"done_seen": 0 if t_done is None else 1}
+    if t_done is None:
+        figures["function_ok"] = 0
+        return figures
+    if first_end - t_done < FIRST_SYMBOL_HOLD_S - 1e-9:
+        raise MeasureError("the first symbol is held less than 100 ns after done")
+
+    # the first symbol's settled part only, after done
+    windows[0] = (windows[0][0], first_end - FIRST_SYMBOL_WINDOW_S - SETTLE_SKIP_S, first_end)
+    order = [phase for phase, _, _ in windows]
+    if order != [0, 90, 180, 270]:
+        raise MeasureError(f"symbol sequence {order} is not 0, 90, 180, 270")
+
+    amplitudes, phases = measure_symbols(table, fc, windows)
+    figures["phase_error_deg"] = phase_error(phases)
+    figures["iq_skew_deg"] = iq_skew(phases)
+    figures["amp_imbalance_db"] = amplitude_imbalance_db(amplitudes)
+    figures["pout_dbm"] = power_dbm(min(amplitudes))
+    figures["t_ready_us"] = ready_time(time, table["rf_out"], fc, t_en, t_done, first_end) * 1e6
+    figures["cal_error_seen"] = int(error_high)
+    figures["function_ok"] = int((not error_high) and symbols_in_order(phases))
+    for phase, amplitude, measured in zip(order, amplitudes, phases):
+        figures[f"symbol{phase}_phase_deg"] = measured
+        figures[f"symbol{phase}_amp_mv"] = amplitude * 1e3
+    return figures
+
+
+def openloop_figures(table, fc, vdd):
+    windows = symbol_windows(table["time"], table["i_data"], table["q_data"], vdd / 2, 0.0)
+    if [phase for phase, _, _ in windows] != [0, 90, 180, 270]:
+        raise MeasureError("symbol sequence is not 0, 90, 180, 270")
+    amplitudes, phases = measure_symbols(table, fc, windows)
+    return {
+        "phase_error_deg": phase_error(phases),
+        "iq_skew_deg": iq_skew(phases),
+        "amp_imbalance_db": amplitude_imbalance_db(amplitudes),
+        "pout_dbm": power_dbm(min(amplitudes)),
+    }
+
+
+def tap_skew(table, fc, start, stop):
+    """I/Q skew at the four taps over one window."""
+    phases = []
+    for name in ("t0", "t90", "t180", "t270"):
+        _, phase = fit_carrier(table["time"], table[name], fc, start, stop)
+        phases.append(phase)
+    return iq_skew(phases)
+
+
+def trim_figures(skews):
+    """Authority each way from mid-scale (the smaller) and the largest step."""
+    if len(skews) != 32:
+        raise MeasureError(f"expected 32 codes, got {len(skews)}")
+    mid = skews[16]
+    steps = [abs(skews[k + 1] - skews[k]) for k in range(31)]
+    return {
+        "authority_deg": min(abs(skews[0] - mid), abs(skews[31] - mid)),
+        "authority_low_deg": skews[0] - mid,
+        "authority_high_deg": skews[31] - mid,
+        "step_max_deg": max(steps),
+        "skew_mid_deg": mid,
+    }
+
+
+def detector_figures(points):
+    """Gain at the comparator input and the null position at the taps.
+
+    points: (I/Q skew at the taps in degrees, low-pass output in volts) at two codes.
+    """
+    if len(points) != 2:
+        raise MeasureError(f"expected two codes, got {len(points)}")
+    (skew_a, out_a), (skew_b, out_b) = points
+    if abs(skew_b - skew_a) < 0.1:
+        raise MeasureError("the two codes give the same skew, so no gain can be read")
+    gain = (out_b - out_a) / (skew_b - skew_a)
+    if gain == 0:
+        raise MeasureError("the detector output does not move with the skew")
+    null = skew_a - out_a / gain
+    return {
+        "gain_mv_per_deg": gain * 1e3,
+        "null_deg": abs(null),
+        "null_signed_deg": null,
+    }
+
+
+def table_constant(table, name):
+    """A supply or frequency written by the deck as a constant column."""
+    values = table[name]
+    if np.ptp(values) > 1e-6 * max(abs(values[0]), 1e-12):
+        raise MeasureError(f"column {name} is not constant")
+    return float(values[0])
+
+
+WAKE_COLUMNS = ["rf_out", "en", "done", "cal_error", "i_data", "q_data", "vdd", "fc_ghz"]
+TAP_COLUMNS = ["t0", "t90", "t180", "t270", "fc_ghz"]
+DETECTOR_COLUMNS = TAP_COLUMNS + ["detector_p", "detector_n"]
+DETECTOR_CODES = (12, 20)
+DETECTOR_AVERAGE_S = 10e-9
+
+
+def bench_figures(bench, folder):
+    if bench == "trim":
+        skews = []
+        for code in range(32):
+            table = read_table(os.path.join(folder, f"trim{code}.dat"), TAP_COLUMNS)
+            fc = table_constant(table, "fc_ghz") * 1e9
+            stop = table["time"][-1]
+            skews.append(tap_skew(table, fc, stop - 4e-9, stop))
+        return trim_figures(skews)
+
+    if bench == "detector":
+        points = []
+        for code in DETECTOR_CODES:
+            table = read_table(os.path.join(folder, f"detector{code}.dat"), DETECTOR_COLUMNS)
+            fc = table_constant(table, "fc_ghz") * 1e9
+            time = table["time"]
+            stop = time[-1]
+            skew = tap_skew(table, fc, stop - 4e-9, stop)
+            tail = time >= stop - DETECTOR_AVERAGE_S
+            output = float(np.mean(table["detector_p"][tail] - table["detector_n"][tail]))
+            points.append((skew, output))
+        return detector_figures(points)
+
+    table = read_table(os.path.join(folder, f"{bench}.dat"), WAKE_COLUMNS)
+    fc = table_constant(table, "fc_ghz") * 1e9
+    vdd = table_constant(table, "vdd")
+    compute = wake_figures if bench == "wake" else openloop_figures
+    return compute(table, fc, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["wake", "openloop", "trim", "detector"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+
+    try:
+        figures = bench_figures(args.bench, args.dir)
+    except MeasureError as error:
+        print(f"vq_measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

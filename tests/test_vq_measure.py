@@ -1,0 +1,271 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
+import vq_measure as vm  # noqa: E402
+
+FC = 2.44e9
+VDD = 1.8
+
+
+def carrier(time, amplitude, phase_deg, fc=FC, offset=0.3):
+    return offset + amplitude * np.cos(2 * math.pi * fc * time + math.radians(phase_deg))
+
+
+def uneven_time(stop, step=10e-12, seed=1):
+    # ngspice steps are uneven, so the fit must not lean on a uniform grid
+    rng = np.random.default_rng(seed)
+    steps = step * (0.5 + rng.random(int(stop / step * 1.2)))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+# carrier fit
+
+def test_fit_reads_amplitude_and_phase():
+    time = uneven_time(20e-9)
+    amplitude, phase = vm.fit_carrier(time, carrier(time, 0.2, 37.0), FC, 2e-9, 18e-9)
+    assert amplitude == pytest.approx(0.2, rel=5e-3)
+    assert phase == pytest.approx(37.0, abs=0.05)
+
+
+def test_fit_phase_sign_follows_lead():
+    time = uneven_time(10e-9)
+    _, lead = vm.fit_carrier(time, carrier(time, 0.1, 30.0), FC, 1e-9, 9e-9)
+    _, lag = vm.fit_carrier(time, carrier(time, 0.1, -30.0), FC, 1e-9, 9e-9)
+    assert lead == pytest.approx(30.0, abs=0.05)
+    assert lag == pytest.approx(-30.0, abs=0.05)
+
+
+def test_fit_rejects_window_outside_data():
+    time = uneven_time(5e-9)
+    with pytest.raises(vm.MeasureError):
+        vm.fit_carrier(time, carrier(time, 0.1, 0.0), FC, 1e-9, 8e-9)
+
+
+def test_fit_rejects_window_shorter_than_a_cycle():
+    time = uneven_time(5e-9)
+    with pytest.raises(vm.MeasureError):
+        vm.fit_carrier(time, carrier(time, 0.1, 0.0), FC, 1e-9, 1.2e-9)
+
+
+# phase error
+
+def test_skewed_quadrature_reads_five_degrees():
+    assert vm.phase_error([0, 95, 180, 275]) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_three_degree_imbalance_reads_three():
+    assert vm.phase_error([0, 90, 183, 270]) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_phase_error_not_halved_by_mean_rotation():
+    # a mean-rotation grid fit would read 2.5 here
+    assert vm.phase_error([10, 105, 190, 285]) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_phase_error_picks_worst_in_both_orders():
+    assert vm.phase_error([0, 92, 180, 276]) == pytest.approx(6.0, abs=1e-9)
+    assert vm.phase_error([0, 96, 180, 272]) == pytest.approx(6.0, abs=1e-9)
+
+
+def test_phase_error_wraps_across_180():
+    assert vm.phase_error([170, 262, 350, 80]) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_reversed_order_reads_large():
+    assert vm.phase_error([0, 270, 180, 90]) == pytest.approx(180.0, abs=1e-9)
+    assert not vm.symbols_in_order([0, 270, 180, 90])
+    assert vm.symbols_in_order([0, 95, 180, 275])
+
+
+def test_phase_error_needs_four_symbols():
+    with pytest.raises(vm.MeasureError):
+        vm.phase_error([0, 90, 180])
+
+
+def test_iq_skew_sign():
+    assert vm.iq_skew([0, 95, 180, 275]) == pytest.approx(5.0)
+    assert vm.iq_skew([0, 85, 180, 265]) == pytest.approx(-5.0)
+
+
+# amplitude and power
+
+def test_amplitude_imbalance_both_orders():
+    assert vm.amplitude_imbalance_db([1.0, 2.0, 1.5, 1.2]) == pytest.approx(6.0206, abs=1e-3)
+    assert vm.amplitude_imbalance_db([2.0, 1.0, 1.2, 1.5]) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_power_of_smallest_symbol():
+    # 0.1 V peak into 50 ohm is 0.1 mW, -10 dBm
+    assert vm.power_dbm(0.1) == pytest.approx(-10.0, abs=1e-9)
+    assert vm.power_dbm(0.2) == pytest.approx(-3.9794, abs=1e-3)
+
+
+def test_zero_amplitude_fails():
+    with pytest.raises(vm.MeasureError):
+        vm.amplitude_imbalance_db([0.1, 0.0, 0.1, 0.1])
+    with pytest.raises(vm.MeasureError):
+        vm.power_dbm(0.0)
+
+
+# edges
+
+def test_crossing_time_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time > 3e-9) & (time < 7e-9), VDD, 0.0)
+    assert vm.crossing_time(time, value, VDD / 2) == pytest.approx(3e-9, abs=2e-11)
+    assert vm.crossing_time(time, value, VDD / 2, rising=False) == pytest.approx(7e-9, abs=2e-11)
+    assert vm.crossing_time(time, value, VDD / 2, after=4e-9) is None
+
+
+# ready time
+
+def ramp_envelope(time, t_start, t_settle, final):
+    return np.clip((time - t_start) / (t_settle - t_start), 0.0, 1.0) * final
+
+
+def test_ready_time_follows_settling():
+    time = uneven_time(400e-9)
+    amplitude = ramp_envelope(time, 100e-9, 200e-9, 0.1)
+    value = amplitude * np.cos(2 * math.pi * FC * time)
+    # within 1 dB at 0.891 of final, reached at 189 ns
+    ready = vm.ready_time(time, value, FC, 20e-9, 120e-9, 380e-9)
+    assert ready == pytest.approx(169e-9, abs=1.5e-9)
+
+
+def test_ready_time_is_done_when_output_settled_first():
+    time = uneven_time(400e-9)
+    value = 0.1 * np.cos(2 * math.pi * FC * time)
+    assert vm.ready_time(time, value, FC, 20e-9, 300e-9, 380e-9) == pytest.approx(280e-9)
+
+
+def test_ready_time_ignores_later_symbols():
+    # a 3 dB dip after the first symbol changes must not count
+    time = uneven_time(500e-9)
+    amplitude = np.where(time < 400e-9, ramp_envelope(time, 100e-9, 200e-9, 0.1), 0.07)
+    value = amplitude * np.cos(2 * math.pi * FC * time)
+    ready = vm.ready_time(time, value, FC, 20e-9, 120e-9, 400e-9)
+    assert ready == pytest.approx(169e-9, abs=1.5e-9)
+
+
+# trim
+
+def test_trim_authority_takes_weaker_side():
+    skews = [-0.6 * (code - 16) for code in range(32)]
+    skews[0] = 12.0
+    figures = vm.trim_figures(skews)
+    assert figures["authority_deg"] == pytest.approx(9.0)
+    mirrored = [-value for value in skews]
+    assert vm.trim_figures(mirrored)["authority_deg"] == pytest.approx(9.0)
+
+
+def test_trim_step_finds_largest_both_orders():
+    skews = [0.5 * code for code in range(32)]
+    skews[20] += 0.7
+    assert vm.trim_figures(skews)["step_max_deg"] == pytest.approx(1.2)
+    assert vm.trim_figures(skews[::-1])["step_max_deg"] == pytest.approx(1.2)
+
+
+def test_trim_needs_32_codes():
+    with pytest.raises(vm.MeasureError):
+        vm.trim_figures([0.0] * 31)
+
+
+# whole wake record
+
+def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 180, 270),
+               amplitudes=(0.1, 0.1, 0.1, 0.1)):
+    t_en = 20e-9
+    first_end = done_at + 100e-9
+    ends = [first_end, first_end + 60e-9, first_end + 120e-9, first_end + 180e-9]
+    time = uneven_time(ends[-1])
+    nominal = {0: 0.0, 90: 90.0 + skew_deg, 180: 180.0, 270: 270.0 + skew_deg}
+    bits = {0: (0, 0), 90: (0, 1), 180: (1, 1), 270: (1, 0)}
+    rf_out = np.zeros_like(time)
+    i_data = np.zeros_like(time)
+    q_data = np.zeros_like(time)
+    begin = 0.0
+    for symbol, amplitude, end in zip(order, amplitudes, ends):
+        inside = (time >= begin) & (time <= end)
+        rf_out[inside] = carrier(time[inside], amplitude, nominal[symbol], offset=0.0)
+        i_data[inside] = bits[symbol][0] * VDD
+        q_data[inside] = bits[symbol][1] * VDD
+        begin = end
+    rf_out[time < done_at] *= 0.01
+    en = np.where(time > t_en, VDD, 0.0)
+    done = np.where(time > done_at, VDD, 0.0)
+    cal_error = np.where((time > done_at) & error, VDD, 0.0)
+    columns = [rf_out, en, done, cal_error, i_data, q_data,
+               np.full_like(time, VDD), np.full_like(time, FC / 1e9)]
+    data = np.column_stack([x for column in columns for x in (time, column)])
+    np.savetxt(path, data)
+
+
+def test_wake_figures_from_record(tmp_path):
+    write_wake(tmp_path / "wake.dat", skew_deg=5.0)
+    figures = vm.bench_figures("wake", str(tmp_path))
+    assert figures["phase_error_deg"] == pytest.approx(5.0, abs=0.1)
+    assert figures["function_ok"] == 1
+    assert figures["pout_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["t_ready_us"] == pytest.approx(0.98, abs=0.002)
+
+
+def test_wake_smallest_symbol_sets_power(tmp_path):
+    write_wake(tmp_path / "wake.dat", amplitudes=(0.1, 0.05, 0.1, 0.1))
+    figures = vm.bench_figures("wake", str(tmp_path))
+    assert figures["pout_dbm"] == pytest.approx(-16.02, abs=0.05)
+    assert figures["amp_imbalance_db"] == pytest.approx(6.02, abs=0.05)
+
+
+def test_wake_cal_error_fails_function(tmp_path):
+    write_wake(tmp_path / "wake.dat", error=True)
+    assert vm.bench_figures("wake", str(tmp_path))["function_ok"] == 0
+
+
+def test_wake_symbols_out_of_order_fail(tmp_path):
+    write_wake(tmp_path / "wake.dat", order=(0, 270, 180, 90))
+    with pytest.raises(vm.MeasureError):
+        vm.bench_figures("wake", str(tmp_path))
+
+
+def test_missing_record_fails(tmp_path):
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "wake.dat").write_text("0 1 2\nnot numbers here\n")
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_truncated_columns_fail(tmp_path):
+    np.savetxt(tmp_path / "wake.dat", np.zeros((10, 6)))
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+# detector
+
+def test_detector_gain_and_null():
+    figures = vm.detector_figures([(3.0, 0.0165), (-2.0, -0.0085)])
+    assert figures["gain_mv_per_deg"] == pytest.approx(5.0)
+    assert figures["null_signed_deg"] == pytest.approx(-0.3)
+    assert figures["null_deg"] == pytest.approx(0.3)
+
+
+def test_detector_codes_in_either_order():
+    forward = vm.detector_figures([(3.0, 0.0165), (-2.0, -0.0085)])
+    backward = vm.detector_figures([(-2.0, -0.0085), (3.0, 0.0165)])
+    assert forward == pytest.approx(backward)
+
+
+def test_detector_wrong_sign_reads_negative_gain():
+    assert vm.detector_figures([(3.0, -0.0165), (-2.0, 0.0085)])["gain_mv_per_deg"] < 0
+
+
+def test_detector_without_skew_change_fails():
+    with pytest.raises(vm.MeasureError):
+        vm.detector_figures([(1.0, 0.01), (1.05, 0.02)])

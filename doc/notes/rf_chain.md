@@ -1,0 +1,55 @@
+# RF chain design notes
+
+The balun and the polyphase were sized with AC analysis at 2.44 GHz around the operating point, a 32-code AC sweep of the trim, and a 12 ns transient from the operating point for the tap amplitude. The drive is -5 dBm from 50 ohm, and each tap carries 0.12 pF to ground for the selector, the detector and the wiring. The testbench stands in for the DAC with a diode-connected nfet_01v8 w=40 l=0.5 at 20 uA on vcm.
+
+The followers are AC-coupled into the polyphase, and bp and bn take their DC level from vcm through 5 kohm. The followers then keep their swing while the polyphase, and with it the trim string, sits about 0.25 V above vss at 1.62 V. vcm is the follower average less a fixed drop across 1.26 kohm, set by a 200 uA nbias mirror. Every bias comes from an nbias mirror or from a resistor carrying no DC current, except the amplifier gate bias, whose string is opened by an NMOS footswitch driven from `on`. The supply draws 0.3 nA at ff_cold in power-down and nothing from `on`.
+
+## Operating point
+
+| Corner | vcm, bp, bn (V) | V0 (V) | dV (mV) | Follower sources (V) | Supply current, DC (mA) |
+|---|---|---|---|---|---|
+| tt | 0.487 | 1.192 | 14.0 | 0.63, 0.57 | 10.0 |
+| ss_hot | 0.256 | 0.887 | 20.0 | 0.42, 0.33 | 9.6 |
+| ss_cold | 0.242 | 0.965 | 8.8 | 0.37, 0.33 | 9.4 |
+| ff_cold | 0.741 | 1.518 | 10.2 | 0.86, 0.81 | 10.2 |
+
+dV per corner follows a constant-gm reference, that is 14 mV at tt scaled by the inverse of the product of the l=0.5 NMOS triode conductance and the res_high_po resistance, as simulated at each corner.
+
+## Results
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S11 (dB) | -10.2 | -10.4 | -11.0 | -10.4 |
+| bn against bp, AC (dB, deg) | +0.47, 181.2 | -0.16, 183.3 | +0.14, 183.8 | -0.52, 178.2 |
+| skew at code 16 (deg) | +0.4 | -2.1 | -2.4 | -1.3 |
+| authority, codes 16 to 31 and 0 to 16 (deg) | 10.8, 11.2 | 11.9, 11.7 | 9.1, 10.1 | 9.7, 10.0 |
+| largest step (deg) | 0.83 | 0.89 | 0.72 | 0.76 |
+| 0/180 and 90/270 error at code 16 (deg) | -0.4, -0.6 | -0.8, -1.0 | -0.9, -0.7 | -0.7, -1.7 |
+| amplitude imbalance at code 16, within 8 codes (dB) | 0.10, 0.80 | 0.23, 1.02 | 0.19, 0.88 | 0.26, 0.83 |
+| tap amplitude, transient (V peak) | 0.28 to 0.30 | 0.22 to 0.23 | 0.27 to 0.29 | 0.32 to 0.35 |
+| supply current under the carrier (mA) | 11.1 | 10.2 | 10.5 | 11.8 |
+
+At a flat 14 mV per code the authority is 8.4 degrees at ss_hot and the largest step 1.14 degrees at ss_cold, so the trim relies on the constant-gm scaling.
+
+## Failed versions
+
+| Version | Failure | Cause | Fix |
+|---|---|---|---|
+| Common source at l=0.5, w=80 | bn 4 dB below bp and 34 degrees off antiphase, taps 5 degrees off at 0/180 | The large gate and drain capacitance put a pole near 2.4 GHz on the common-source drain. The polyphase passes the resulting common mode at unity gain. | Common source at l=0.25, which still mirrors nbias within 10 percent over the corners, plus a cap on the common-gate drain to match the phase. |
+| Common source at l=0.15 on nbias | Current ratio to the l=0.5 mirror moves from 1.0 to 2.0 over the corners | Short-channel threshold shift of l=0.15 against l=0.5 | l=0.25 |
+| Trim shunts wired as d g s = mid, out, vtrim | No trim at all | Pin order. The gate was on the resistor end. | Shunts drawn as out, vtrim, mid, vss |
+| Equal gain and equal DC drop in both balun branches | Not reachable together, bp and bn differ by 35 mV at tt | The common source has a lower gm/Id than the common gate with its body effect | Removed by the AC coupling, both outputs now sit at vcm |
+| Polyphase DC-coupled to the followers at about 0.23 V, set by extra bypassed load resistors | Taps 0.17 V peak at ss_hot in transient against 0.35 V in AC | A follower source can only fall to its tail's saturation voltage (0.23 V at ss_hot), so the follower clips on every negative half | Followers AC-coupled, polyphase biased from vcm |
+| Common-gate gate at vdd less 0.56 V from an nbias mirror | Common-gate tail in triode at ss_hot, bn 2.2 dB below bp | Source node at 0.18 V | Gate at the drain's own DC level |
+| Pair devices at w=100 and w=140 | Taps fell from 0.25 V to 0.19 V and 0.17 V at ss_hot | The gate capacitance loads the polyphase outputs through the coupling caps | w=40 with 0.39 pF coupling |
+| 50 fF on the common-gate drain | 90/270 error -1.2 degrees at tt and -2.2 at ss_hot, 0/180 near zero | bn lagged by 1.9 degrees. The common mode this leaves passes the polyphase and falls in quadrature with the 90/270 pair. | 72 fF, which evens out the two pairs |
+
+## Open issues
+
+The taps fall short of 0.35 V at ss_hot and 0.4 V at tt. At -5 dBm the common-gate input carries about 4 mA of peak signal current against its 1.5 mA bias, so it cuts off on every cycle and its drain stops near 0.42 V peak while the common-source drain reaches 0.6 to 0.7 V. bp then carries about 0.25 V peak, the pair gates about 0.09 V at ss_hot, and the pairs switch only partly. Reaching the target needs about twice the common-gate current or about 3 mA per pair, and either one exceeds the 10 mA that both blocks may draw.
+
+The AC balance of bp and bn does not describe operation at -5 dBm, because bn is about 20 percent larger than bp in transient at tt. The tap phases under the full carrier have not been checked.
+
+With the constant-gm dV of 20 mV at ss_hot, V0 + 32 dV is 1.53 V against 1.42 V. At a flat 14 mV it is 1.34 V at ss_hot and 1.41 V at ss_cold. A DAC at about 11 mV per code at tt, with shunts 1.3 times wider, would fit at every corner.
+
+The trim side effect on amplitude within 8 codes of mid-scale is 0.6 to 0.8 dB, against 0.3 dB.
