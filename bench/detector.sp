@@ -38,18 +38,18 @@ xcore vdd 0 rf_in rf_out ibias clk pd en i_data q_data
 rload rf_out 0 50
 
 .save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz)
-.save v(xcore.xdet.DETP) v(xcore.xdet.DETN)
+.save v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 .tran 20p 200n 0 {1/(25*fc)}
 
 * codes 12 and 20 bracket mid-scale
 .control
 run
-wrdata detector12.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(xcore.xdet.DETP) v(xcore.xdet.DETN)
+wrdata detector12.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 alterparam b4 = 1
 alterparam b3 = 0
 alterparam b2 = 1
 reset
 run
-wrdata detector20.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(xcore.xdet.DETP) v(xcore.xdet.DETN)
+wrdata detector20.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 .endc
 .end

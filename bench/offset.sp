@@ -20,8 +20,8 @@ xr1p cm_p mid_p 0 sky130_fd_pr__res_high_po w=0.35 l=29
 xr1n cm_n mid_n 0 sky130_fd_pr__res_high_po w=0.35 l=29
 xc1p mid_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 xc1n mid_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
-xr2p mid_p inp 0 sky130_fd_pr__res_high_po w=0.35 l=21.1
-xr2n mid_n inn 0 sky130_fd_pr__res_high_po w=0.35 l=21.1
+xr2p mid_p inp 0 sky130_fd_pr__res_high_po w=0.69 l=45.95
+xr2n mid_n inn 0 sky130_fd_pr__res_high_po w=0.69 l=45.95
 xc2p inp 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xc2n inn 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
@@ -32,9 +32,14 @@ xdut vdd 0 on clkc inp inn cmp vq_strongarm
 .control
 run
 let vdiff = v(inp) - v(inn)
-meas tran t_first when v(cmp)=0.9 rise=1
+
+* first rising edge at 60.105 ns (start, 5 ps, half the rise), period 40 ns
+let first_edge = 60.105e-9
+let clock_period = 40e-9
+meas tran t_first when v(cmp)=0.9 rise=1 td=80n
+
 * the decision was taken at the last rising clock edge before cmp rose
-let edge = 60n + 0.005n + 0.1n + floor((t_first - 60.105n) / 40n) * 40n
+let edge = first_edge + floor((t_first - first_edge) / clock_period) * clock_period
 meas tran vdec find vdiff at=$&edge
 let offset = vdec * 1000
 echo "offset_mv = $&offset"

@@ -58,7 +58,7 @@ meas tran code3_v find v(code3) at=1100n
 meas tran code2_v find v(code2) at=1100n
 meas tran code1_v find v(code1) at=1100n
 meas tran code0_v find v(code0) at=1100n
-let final_code = (code4_v > vdd_half) * 16 + (code3_v > vdd_half) * 8 + (code2_v > vdd_half) * 4 + (code1_v > vdd_half) * 2 + (code0_v > vdd_half)
+let final_code = (code4_v gt vdd_half) * 16 + (code3_v gt vdd_half) * 8 + (code2_v gt vdd_half) * 4 + (code1_v gt vdd_half) * 2 + (code0_v gt vdd_half)
 echo "final_code = $&final_code"
 wrdata wake.dat v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz)
 rusage totcputime

@@ -15,8 +15,8 @@ xstart pmos_gate kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.14
 xrelease kick nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow release lets the loop pass its unstable point
 
 * string feeds and replica
-xfeed_i vtrim_i pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter of the reference, 1.1 ua
-xfeed_q vtrim_q pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter of the reference, 1.1 ua
+xfeed_i vtrim_i pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 0.4 of the reference, 1.8 ua, about 11 mv a step at tt
+xfeed_q vtrim_q pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches xfeed_i
 xreplica base base vcm vss sky130_fd_pr__nfet_01v8 w={replica_width} l=0.5 ad={replica_width*0.29} as={replica_width*0.29} pd={2*(replica_width+0.29)} ps={2*(replica_width+0.29)} $ trim shunt copy
 
 * code complement
@@ -49,7 +49,7 @@ xi_unit16_12 i_16_12 i_16_13 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 
 xi_unit16_13 i_16_13 i_16_14 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit16_14 i_16_14 i_16_15 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit16_15 i_16_15 i_tap8 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xi_bypass16 i_tap8 code4 vtrim_i vtrim_i sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3% of its segment
+xi_bypass16 i_tap8 code4 vtrim_i vtrim_i sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xi_unit8_0 i_tap8 i_8_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit8_1 i_8_1 i_8_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit8_2 i_8_2 i_8_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
@@ -58,17 +58,17 @@ xi_unit8_4 i_8_4 i_8_5 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 ko
 xi_unit8_5 i_8_5 i_8_6 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit8_6 i_8_6 i_8_7 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit8_7 i_8_7 i_tap4 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xi_bypass8 i_tap4 code3 i_tap8 i_tap8 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 3% of its segment
+xi_bypass8 i_tap4 code3 i_tap8 i_tap8 sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xi_unit4_0 i_tap4 i_4_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit4_1 i_4_1 i_4_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit4_2 i_4_2 i_4_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit4_3 i_4_3 i_tap2 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xi_bypass4 i_tap2 code2 i_tap4 i_tap4 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 3% of its segment
+xi_bypass4 i_tap2 code2 i_tap4 i_tap4 sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xi_unit2_0 i_tap2 i_2_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xi_unit2_1 i_2_1 i_tap1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xi_bypass2 i_tap1 code1 i_tap2 i_tap2 sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 3% of its segment
+xi_bypass2 i_tap1 code1 i_tap2 i_tap2 sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xi_unit1_0 i_tap1 base vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xi_bypass1 base code0 i_tap1 i_tap1 sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ about 3% of its segment
+xi_bypass1 base code0 i_tap1 i_tap1 sky130_fd_pr__pfet_01v8 w=384 l=0.15 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 
 * q string
 * the extra unit at the bottom gives 32 - code steps
@@ -88,7 +88,7 @@ xq_unit16_12 q_16_12 q_16_13 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 
 xq_unit16_13 q_16_13 q_16_14 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit16_14 q_16_14 q_16_15 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit16_15 q_16_15 q_tap8 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xq_bypass16 q_tap8 code4_n vtrim_q vtrim_q sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3% of its segment
+xq_bypass16 q_tap8 code4_n vtrim_q vtrim_q sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xq_unit8_0 q_tap8 q_8_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit8_1 q_8_1 q_8_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit8_2 q_8_2 q_8_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
@@ -97,16 +97,16 @@ xq_unit8_4 q_8_4 q_8_5 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 ko
 xq_unit8_5 q_8_5 q_8_6 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit8_6 q_8_6 q_8_7 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit8_7 q_8_7 q_tap4 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xq_bypass8 q_tap4 code3_n q_tap8 q_tap8 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 3% of its segment
+xq_bypass8 q_tap4 code3_n q_tap8 q_tap8 sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xq_unit4_0 q_tap4 q_4_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit4_1 q_4_1 q_4_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit4_2 q_4_2 q_4_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit4_3 q_4_3 q_tap2 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xq_bypass4 q_tap2 code2_n q_tap4 q_tap4 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 3% of its segment
+xq_bypass4 q_tap2 code2_n q_tap4 q_tap4 sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xq_unit2_0 q_tap2 q_2_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 xq_unit2_1 q_2_1 q_tap1 vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xq_bypass2 q_tap1 code1_n q_tap2 q_tap2 sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 3% of its segment
+xq_bypass2 q_tap1 code1_n q_tap2 q_tap2 sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xq_unit1_0 q_tap1 q_extra vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
-xq_bypass1 q_extra code0_n q_tap1 q_tap1 sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ about 3% of its segment
+xq_bypass1 q_extra code0_n q_tap1 q_tap1 sky130_fd_pr__pfet_01v8 w=384 l=0.15 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ only 0.2 v of overdrive at ss_cold, so its on-resistance sets the step error there
 xq_unit_extra q_extra base vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ unit, 5.2 kohm
 .ends

@@ -5,9 +5,9 @@ xonp on_b on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xonn on_b on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * mixer bias
-* The gate bias sits one replica vgs above the mixer level, so the switches stay near threshold
-* over process and temperature. The string carries about 30 uA to recharge the coupling capacitors
-* within 300 ns of power-up.
+* The gate bias sits one replica vgs above the mixer level, so the switch overdrive tracks process
+* and temperature. The string carries about 30 uA to recharge the coupling capacitors within 300 ns
+* of power-up.
 xbsw bias_top on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, 0.1 v drop at 40 uA
 xrtop bias_top lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm
 xbdio lo_bias lo_bias mix_bias vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ switch replica at 7.5 times its width, sets the switch overdrive
@@ -42,8 +42,8 @@ xr1p mix_p mid_p vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, also the m
 xr1n mix_n mid_n vss sky130_fd_pr__res_high_po w=0.35 l=29 $ as xr1p
 xc1p mid_p vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ 0.13 pf, 4 ns pole
 xc1n mid_n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ as xc1p
-xr2p mid_p lp_p vss sky130_fd_pr__res_high_po w=0.35 l=21.1 $ 22 kohm
-xr2n mid_n lp_n vss sky130_fd_pr__res_high_po w=0.35 l=21.1 $ as xr2p
+xr2p mid_p lp_p vss sky130_fd_pr__res_high_po w=0.69 l=45.95 $ 22 kohm, wide because its mismatch turns the comparator's common-mode kick into offset
+xr2n mid_n lp_n vss sky130_fd_pr__res_high_po w=0.69 l=45.95 $ as xr2p
 xc2p lp_p vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pf, with the comparator input a 4 ns pole
 xc2n lp_n vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ as xc2p
 

@@ -20,10 +20,10 @@ xc2c mid_c out_d sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xc2d mid_d out_a sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * trim shunts
-xsa out_a vtrim_i mid_a vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 ; about 10 deg each way at 14 mV per code
-xsb out_b vtrim_q mid_b vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
-xsc out_c vtrim_i mid_c vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
-xsd out_d vtrim_q mid_d vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
+xsa out_a vtrim_i mid_a vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; about 10 deg each way at 11 mV per code
+xsb out_b vtrim_q mid_b vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xsc out_c vtrim_i mid_c vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xsd out_d vtrim_q mid_d vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
 
 * gate bias
 xrgt vdd gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=7 ; about 100 uA

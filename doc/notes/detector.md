@@ -13,9 +13,16 @@ These notes record the versions of `vq_detector` and `vq_strongarm` that did not
 | Low-pass 30 kohm, 0.1 pF, 10 kohm, 0.15 pF | 4.88 GHz attenuation 76.7 dB | Second pole too high | 30 kohm, 0.13 pF, 22 kohm, 0.1 pF (83 dB, same settling) |
 | Low-pass 24 kohm, 0.2 pF, 6 kohm, 0.3 pF | 8-degree step settled in 85 ns at ss_hot | Large second capacitor behind the 30 kohm mixer load adds to the Elmore sum | Kept the second capacitor small and raised the second resistor instead |
 | Comparator input pair w=12 l=4 | Decisions alternated 1010 with 0.3 mV of input, kickback left about 0.9 mV on the inputs after each decision | During regeneration the pair's drains part and the slow, long-channel pair couples the difference into its gates while the charge leaks through the low-pass | Same area at w=48 l=1: the decision is faster and the residue falls to about 0.1 mV |
+| Latch pmos w=2 l=0.3, second low-pass resistor w=0.35 | Offset sigma 1.9 mV over 23 seeds (tt) | Sensitivity runs with a gate shift on one device at a time: the pmos latch pair reaches the input at about 1/10 (1.1 mV sigma), and 1 % on one second-stage resistor gives 0.3 mV, because the comparator's common-mode kick (about 230 mV at the start of each evaluation) divides unequally | Latch at w=4 l=1 (pmos) and w=2 l=1 (nmos), second resistor at w=0.69 |
+| Latch pmos w=4 l=1, nmos w=2 l=1 | Offset sigma still 2.1 mV over 28 seeds | At l=1 the pmos latch's shift reaches the input at about 1/4 | Tried a larger pmos latch next |
+| Latch pmos w=8 l=2, nmos w=2 l=1 | Offset sigma 2.65 mV over 30 seeds | With a slow pmos latch the nmos pair leads the regeneration, and a shift on one nmos latch device reaches the input at about 0.8 (found by running each pair's mismatch alone, then a 5 mV gate shift per device) | Pmos latch w=4 l=0.5 and nmos latch w=1 l=0.3: the pmos pair leads, its shift reaches the input at about 0.11, the nmos pair's at almost zero |
+| Latch pmos w=4 l=0.5, reset nfets w=0.5 l=0.15 | Offset sigma 2.05 mV over 30 seeds | With the mismatch of the clock, reset, buffer and latch devices alone, the worst seed still moved by 1.5 mV. The minimum-size reset devices (12 mV sigma each) are the likely source | Reset nfets at w=1 l=0.5, sigma 1.56 mV over 30 seeds |
+| Offset bench triggering on the first rise of cmp | Seven seeds printed nothing | The SR latch starts near mid-rail and its first transition counted as a decision | The search for the rising edge starts after the first decision |
 | Detector transient with a 16 ps maximum step | "Timestep too small" at the second comparator clock edge | Not found | A 10 ps maximum step, or method=gear with reltol=1e-4, runs through |
 
 ## Open points
+
+The offset sigma is 1.56 mV at tt over seeds 1 to 30 (mean -0.44 mV), inside the 2 mV limit but above the 1.2 mV target. The input pair alone gives about 1.2 mV.
 
 The mixer level sits at 0.38 V (tt), and the low-pass output common mode at 0.29 V with the clock stopped. While the comparator is clocked, the kickback pumps the common mode up to about 0.46 V. This changes the gain by about 20 % but moved the null by less than 0.05 degrees at tt.
 
