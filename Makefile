@@ -3,7 +3,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl sim test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl sim modes test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
@@ -46,6 +46,10 @@ cal-flow:
 
 sim: rtl
 	signoff sim signoff/modulator.toml wake --corner $(CORNER)
+
+# mode changes on transistors at tt, about 20 CPU minutes, outside CI
+modes: rtl
+	signoff sim signoff/modulator.toml modes --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -48,8 +48,8 @@ while symbol < 4
   let gamma = 2 * v(rf_out) - 1
   let s22_symbol = db(gamma)
   echo "s22_symbol$&symbol = $&s22_symbol"
-  if s22_symbol[0] > worst
-    let worst = s22_symbol[0]
+  if s22_symbol gt worst
+    let worst = s22_symbol
   end
   let symbol = symbol + 1
 end

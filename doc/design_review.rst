@@ -31,8 +31,9 @@ not built yet, the finding stands in ``signoff/pending``.
      - The kit's clock-gate cell (``sky130_fd_sc_hd__dlclkp_1``) stops the clock ahead of every
        flop while ``pd`` is high. The pd bench simulates that cell from the kit's SPICE with the
        clock running.
-     - ``powerdown_current`` on the pd bench. The Liberty leakage estimate of the logic and the
-       logic bench's check that no flop toggles in power-down are not built yet.
+     - ``powerdown_current`` on the pd bench, which also prints the Liberty leakage of the
+       synthesised logic (``logic_leakage_ua``). The logic bench checks that the gated clock makes
+       no edge while ``pd`` is high.
    * - R3
      - ``ibias`` clamped to vss in power-down kept the external 50 uA flowing.
      - serious
@@ -46,20 +47,23 @@ not built yet, the finding stands in ``signoff/pending``.
      - ``en`` low clears the enable synchroniser asynchronously, so ``active`` drops with the
        glitch and the calibration restarts. The core stays on while ``en`` or ``active`` is high.
        When ``active`` falls the code returns to 10000 and the counter and ``done`` clear.
-     - Logic bench and the mode-change run at tt, both not built yet.
+     - Logic bench (``logic_bench``) with a 30 ns glitch between clock edges mid-search. The
+       transistor run of the mode changes (``make modes``) is recorded in ``doc/modes.md``.
    * - R5
      - Wake-up on an edge of ``en`` missed ``en`` rising before ``pd`` fell, and a second enable
        transmitted unmuted during start-up.
      - serious
      - Wake-up starts on the level of ``active``. The synchronisers are held by ``pd``. The
        selector is unmuted by ``done & !cal_error & en & !pd`` in the analog core.
-     - Logic bench and the mode-change run at tt, both not built yet.
+     - Logic bench cases for ``en`` before ``pd``, a ``pd`` pulse mid-search and a second ``en``
+       cycle, and the same cases in ``make modes``.
    * - R6
      - With no carrier the search ran to code 0 or 31 and ``done`` rose with nothing said.
      - serious
      - A search that ends at code 0 or 31 raises ``cal_error`` and keeps the output muted. The
        carrier must be present before the search starts.
-     - Logic bench and the mode-change run without a carrier, both not built yet.
+     - Logic bench with the comparator stuck at either level, and ``make modes`` without a
+       carrier.
    * - R7
      - ``t_ready`` ended when the output stayed within 1 dB of its final amplitude, which the
        later symbols' own imbalance pushed past 1.2 us.
@@ -98,7 +102,8 @@ not built yet, the finding stands in ``signoff/pending``.
      - serious
      - The pin table requires ``pd`` high while vdd ramps, until vdd is within its range. A
        power-on reset inside the IP is not built.
-     - The reset test, not built yet.
+     - Not covered by a test: Icarus cannot show a flop's power-up state. The reset test checks
+       that every output is known once ``pd`` has been asserted.
    * - D2
      - ``en`` low for 20 ns across one clock edge while ``done`` is high. With a sampled
        synchroniser ``done`` stayed high for up to two cycles after ``en`` returned, so the host
@@ -106,4 +111,5 @@ not built yet, the finding stands in ``signoff/pending``.
      - serious
      - ``en`` low clears the enable synchroniser at once, and the ``done`` pin is the done flag
        gated by ``active``, so ``done`` falls with ``en`` and rises only after the new search.
-     - Logic bench, not built yet.
+     - Logic bench case of a 20 ns ``en`` low while ``done`` is high: ``done`` falls with ``en``,
+       stays low for the new search and rises on its 25th cycle.

@@ -2,14 +2,18 @@
 
 ## Results
 
-Figures are from scratch decks run at each corner with the kit models. The trim DAC was run with vcm held at 0.5 V. The selector was driven by tap sources of 400 mV peak (350 mV at ss_hot) at 2.44 GHz through 500 ohm, with rf_out into 50 ohm.
+Figures are from scratch decks run at each corner with the kit models, except the rows named after a bench. The trim DAC was run with vcm held at the polyphase level of each corner (0.49, 0.26, 0.24 and 0.74 V) and the replica at the shunt width of 3.8 um. The selector was driven by tap sources of 400 mV peak (350 mV at ss_hot) at 2.44 GHz through 500 ohm, with rf_out into 50 ohm.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| reference settling from en (startup bench), ns | 28.9 | 35.1 | 34.2 | 23.1 |
-| DAC step dV, mV | 6.7 | 7.6 | 4.6 | 5.9 |
-| V0 - vcm, V | 0.77 | 0.75 | 0.81 | 0.79 |
-| smallest and largest DAC step, in dV | 0.96, 1.08 | 0.81, 1.08 | 0.95, 1.08 | 0.97, 1.09 |
+| reference settling from en (startup bench), ns | 119.9 | 148.4 | 143.6 | 96.5 |
+| DAC step dV, mV | 11.0 | 13.4 | 8.3 | 8.9 |
+| V0 - vcm, V | 0.76 | 0.70 | 0.76 | 0.82 |
+| smallest and largest DAC step, in dV | 0.94, 1.04 | 0.94, 1.04 | 0.98, 1.02 | 0.89, 1.05 |
+| DAC settling to a quarter step, full scale, ns | | 37 | 32 | |
+| DAC current while on, uA | 15.4 | 16.0 | 10.6 | 14.9 |
+| trim authority (trim bench), deg | 10.6 | 9.8 | 11.2 | 10.6 |
+| largest trim step (trim bench), deg | 0.76 | 0.70 | 0.81 | 0.79 |
 | output power, smallest symbol, dBm | -11.0 | -13.9 | | -9.2 |
 | output impedance at 2.44 GHz, ohm | 54 - j7 | 65 - j10 | 53 - j7 | 41 - j7 |
 | muted output, dBm | -96 | -86 | | -103 |
@@ -20,9 +24,23 @@ Figures are from scratch decks run at each corner with the kit models. The trim 
 |---|---|---|---|
 | DAC at dV = 20 mV | the string top reached the supply | V0 sits 0.75 to 0.81 V above vcm, not 0.55 V, because of the body effect at 0.5 V source | dV set to 6.7 mV at tt, string current 1.1 uA |
 | equal bypass switches | the 15 to 16 step was 1.45 dV | on-resistance of the bypassed segments changes with the code | switch width inverse to the segment, each switch in its own well tied to the segment top |
+| string with bypass switches sized inverse to the segment | the 15 to 16 step was 1.35 dV at ss_cold and the trim step 1.66 degrees | the switches sit near 1.0 V with 0.2 V of overdrive at 1.62 V and -40 C, so their on-resistance still depends on the code | binary-weighted PMOS unit sources steered to either output by switch pairs at the top, each output a fixed 67 kohm to the replica |
+| steering units at l = 1 from the l = 0.5 mirror | dV no longer tracked the shunts (10.2 mV at ss_cold, 10.4 mV at ff_cold) and the top codes fell to 0.55 dV at ff_cold | units and mirror of different length have a current ratio that moves with the corner, and the higher dV left 80 mV of headroom at ff_cold | the mirror is built from 32 copies of the unit |
+| steering units of w = 1 from the w = 32 mirror | the units carried 2.2 times their share and the top codes reached the supply | narrow-width effect of the 1 um device | as above |
+| units of w = 1, l = 0.5 | steps from 0.21 to 1.93 dV over ten mismatch seeds at tt | 0.5 um2 per unit in weak inversion | units of w = 2, l = 1, steps from 0.60 to 1.50 dV |
+| units of w = 4, l = 2 | reference settling 343 to 514 ns | 770 um2 of gate on the mirror node | w = 2, l = 1 |
 | string feeds at l = 1 | top codes compressed to 0.5 dV at ss_hot | feeds in moderate inversion need 0.2 V | l = 0.5 at the same width, twice the W/L |
 | capacitive kick on both mirror nodes | no start at ss_cold and ff_cold with 18 fF, 230 ns at 50 fF | the kick decays through the diode before the loop gains | a kick node holds a start device on until the reference pulls it down |
 | follower start device from on into the diode gate | no start at ss_cold | the device has no overdrive left once the gate rises | as above |
 | nmos series switch at the ibias pin | reference carried 8 uA at ss_cold | 0.87 V of gate drive against a threshold raised by the 0.75 V source | pmos switch driven by onb |
 | pass-gate tree without gate hold | symbols off by 0.7 degrees and 0.35 dB | idle taps couple through the off gates into their weakly driven gate nodes | 0.5 pF to vss on each pass-gate drive |
 | follower without series resistor | 31 ohm at ff_cold | follower gm spread over corners | 13 ohm in series |
+| follower sink isolated by 150 ohm in series | separation errors at rf_out fell from 182.1 and 182.6 to 181.2 and 181.7 degrees at tt (181.3 and 183.6 to 180.5 and 181.0 at ss_hot), but the output fell 0.5 dB at tt and 1.3 dB at ss_hot | the drop leaves the sink 0.14 V of drain voltage at ss_hot, so it leaves saturation | not kept, see below |
+| follower sink isolated by 100 ohm | separation errors at rf_out 181.9 and 182.0 degrees at tt, the output 1 dB lower at ss_hot | sink at 0.21 V at ss_hot | not kept |
+| follower at 6 mA and 100 um | no change in the separation errors | the follower's own current swing is not the cause | not kept |
+
+## Open points
+
+The follower stage adds +1.6 degrees to the 0/180 separation and +0.4 degrees to the 90/270 separation at tt, measured between follower_gate and rf_out. Isolating the sink with a resistor removes most of it, while 50 % more follower and sink current does not, so the likely cause is the sink's 80 fingers, which put an estimated 0.15 pF of junction and overlap capacitance on the follower source. There is no headroom for the resistor's drop at 1.62 V. A fix needs a smaller sink or a follower source that sits higher.
+
+The pass-gate tree moves the transmitted symbols by about -0.45 degrees of I/Q skew at tt against the taps. The first level turns on the idle member of the selected pair too, and its tap reaches the common node through the off second-level gate. The skew is systematic (the three mismatch seeds gave -0.35 to -0.45), so the detector null is placed at about +0.3 degrees at tt to offset it. A selected tap drops by about 25 % in amplitude and about 10 degrees in phase under the follower's load, equally for all four.

@@ -17,6 +17,9 @@ These notes record the versions of `vq_detector` and `vq_strongarm` that did not
 | Latch pmos w=4 l=1, nmos w=2 l=1 | Offset sigma still 2.1 mV over 28 seeds | At l=1 the pmos latch's shift reaches the input at about 1/4 | Tried a larger pmos latch next |
 | Latch pmos w=8 l=2, nmos w=2 l=1 | Offset sigma 2.65 mV over 30 seeds | With a slow pmos latch the nmos pair leads the regeneration, and a shift on one nmos latch device reaches the input at about 0.8 (found by running each pair's mismatch alone, then a 5 mV gate shift per device) | Pmos latch w=4 l=0.5 and nmos latch w=1 l=0.3: the pmos pair leads, its shift reaches the input at about 0.11, the nmos pair's at almost zero |
 | Latch pmos w=4 l=0.5, reset nfets w=0.5 l=0.15 | Offset sigma 2.05 mV over 30 seeds | With the mismatch of the clock, reset, buffer and latch devices alone, the worst seed still moved by 1.5 mV. The minimum-size reset devices (12 mV sigma each) are the likely source | Reset nfets at w=1 l=0.5, sigma 1.56 mV over 30 seeds |
+| Mixer switches w=0.5 l=0.15 in the core, three mismatch seeds at tt | Null at -2.42, -1.26 and -3.06 degrees against -1.2 without mismatch | The threshold mismatch of the minimum switches shifts their switching instants against the lo waveform | Switches at w=1 l=0.3 (four times the area, same W/L, replica at w=7.5 l=0.3): -0.72, -0.43 and -0.87 against -0.45 on the same seeds |
+| Low-pass of 1 kohm and 65 fF between each tap and its coupling capacitor, to keep the third harmonic out of the mixer | Null moved from -1.2 to +0.9 degrees, but the gain fell from 4.0 to 2.2 mV/deg and the taps lost 14 % | The extra load on the taps, and comparator offset counts twice as many degrees at half the gain | Not kept |
+| Switches at w=2 l=0.6 with the 320 ohm series resistors | Null at +1.1 degrees at tt | The larger switch capacitance on the rf side | Not needed, w=1 l=0.3 already brings the mismatch spread below 0.5 degrees |
 | Offset bench triggering on the first rise of cmp | Seven seeds printed nothing | The SR latch starts near mid-rail and its first transition counted as a decision | The search for the rising edge starts after the first decision |
 | Detector transient with a 16 ps maximum step | "Timestep too small" at the second comparator clock edge | Not found | A 10 ps maximum step, or method=gear with reltol=1e-4, runs through |
 
@@ -25,5 +28,9 @@ These notes record the versions of `vq_detector` and `vq_strongarm` that did not
 The offset sigma is 1.56 mV at tt over seeds 1 to 30 (mean -0.44 mV), inside the 2 mV limit but above the 1.2 mV target. The input pair alone gives about 1.2 mV.
 
 The mixer level sits at 0.38 V (tt), and the low-pass output common mode at 0.29 V with the clock stopped. While the comparator is clocked, the kickback pumps the common mode up to about 0.46 V. This changes the gain by about 20 % but moved the null by less than 0.05 degrees at tt.
+
+In the core the taps carry 3 to 6 % of third and 2 to 5 % of second harmonic. The larger switches alone moved the null at tt from -1.2 to -0.45 degrees with the same taps, so the mixer's own capacitances set the null more than the harmonics do.
+
+The null moves by about 5.5 degrees per kohm of the rf series resistors (320, 640 and 960 ohm gave -0.45, +1.32 and +3.07 degrees at tt with the w=1 l=0.3 switches). The 440 ohm in use puts it at +0.25 degrees at tt, +1.34 at ss_hot, +0.14 at ss_cold and -0.60 at ff_cold (detector bench). It sits above zero on purpose at tt, because the selector adds about -0.45 degrees of I/Q skew after the taps. The spread of about 1.9 degrees between ss_hot and ff_cold does not depend on the resistor, and so it cannot be trimmed away with it. With 320 ohm the same switches gave +0.63 at ss_hot and -1.24 at ff_cold, and the earlier w=0.5 l=0.15 switches gave -1.2 at tt, -0.55 at ss_hot and -1.76 at ff_cold, so the larger switches widen the corner spread from 1.2 to 1.9 degrees while they cut the mismatch spread about fourfold.
 
 The detector load shifts t90 against t0 by -0.4 to -1.0 degrees with ideal 500 ohm tap sources, because the rf port carries a few femtofarads more than the lo port. The trim absorbs it. The smallest MIM capacitor (8 fF) is too large to balance it.

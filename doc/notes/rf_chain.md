@@ -43,6 +43,8 @@ At a flat 14 mV per code the authority is 8.4 degrees at ss_hot and the largest 
 | Common-gate gate at vdd less 0.56 V from an nbias mirror | Common-gate tail in triode at ss_hot, bn 2.2 dB below bp | Source node at 0.18 V | Gate at the drain's own DC level |
 | Pair devices at w=100 and w=140 | Taps fell from 0.25 V to 0.19 V and 0.17 V at ss_hot | The gate capacitance loads the polyphase outputs through the coupling caps | w=40 with 0.39 pF coupling |
 | 50 fF on the common-gate drain | 90/270 error -1.2 degrees at tt and -2.2 at ss_hot, 0/180 near zero | bn lagged by 1.9 degrees. The common mode this leaves passes the polyphase and falls in quadrature with the 90/270 pair. | 72 fF, which evens out the two pairs |
+| Pair tails at w=4 l=0.25 m=20, to halve the tail capacitance that lets common mode through the pairs | Each tail carried 1.33 mA instead of 2 mA, taps fell from 300 to 234 mV at tt and the output to -15.3 dBm. The tap common mode fell from 1.7 to 1.1 % of the signal, but its phase turned so that the 0/180 error grew from 1.0 to 1.4 degrees while 90/270 fell from 2.0 to 1.0 | An l=0.25 finger carries about 67 uA against 50 uA at l=0.5 | Not kept. The same try at m=30 would hold the current, but it only removes about a quarter of the tail capacitance |
+| Pair tails at 2 mA each | Output power -16.3 to -15.9 dBm at ss_hot in the openloop bench, against -15 dBm | The tap swing is set by the tail current, and at ss_hot the pair gates are small, so the selector saw 0.22 V taps | Tails at 3.5 mA each (m=70) gave -14.9 to -14.6 dBm at ss_hot, but the larger tail capacitance passed more common mode: the 0/180 and 90/270 separations grew from 182.4 to 183.7 degrees and the calibrated phase error at tt from 2.5 to 4.8 to 4.1 to 6.3 degrees over three mismatch samples. Not kept, so the output power at ss_hot stays open |
 
 ## Open issues
 
@@ -53,3 +55,5 @@ The AC balance of bp and bn does not describe operation at -5 dBm, because bn is
 With the constant-gm dV of 20 mV at ss_hot, V0 + 32 dV is 1.53 V against 1.42 V. At a flat 14 mV it is 1.34 V at ss_hot and 1.41 V at ss_cold. A DAC at about 11 mV per code at tt, with shunts 1.3 times wider, would fit at every corner.
 
 The trim side effect on amplitude within 8 codes of mid-scale is 0.6 to 0.8 dB, against 0.3 dB.
+
+Under the full carrier at tt, bp and bn carry 37 mV of common mode against 278 mV of differential signal, because bn is about 29 % larger than bp. The polyphase passes it, so the pair gates see 20 mV of common mode against 96 mV differential, and the pairs leave 5 mV (1.7 %) on every tap at the same phase. This common mode is the source of the 0/180 and 90/270 errors at the taps (about 1.0 and 2.0 degrees at code 16): it is nearly in phase with t0 and t180, where it mostly changes the amplitude, and nearly in quadrature with t90 and t270, where it turns the phase. The detector works on the tap differences and does not see it. Bringing both errors below 0.5 degrees needs the tap common mode below about 0.4 %, so the balun must come to within about 3 % in amplitude under the carrier, or the pairs must reject four times more.

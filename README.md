@@ -1,0 +1,87 @@
+# vast-quadrature
+
+vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, hard IP on SKY130 for duty-cycled sensor nodes. A CG-CS active balun splits the carrier, a two-stage RC polyphase driven on both input pairs makes four taps in quadrature, and a pass-transistor selector routes one tap per symbol to a 50 ohm source-follower driver. At every wake-up a mixer detector and a StrongARM comparator measure the I/Q skew at the taps, and a 5-bit successive-approximation search sets a trim DAC whose complementary outputs drive triode shunts across the I and Q resistors of the polyphase's second stage.
+
+```
+                         vq_polyphase                          vq_selector
+ rf_in ─ vq_balun ═╦═ 2-stage RC polyphase ═ 4 CS amps ═╦═ pass-gate tree ─ SF ─ rf_out
+                   ║   (trim shunts, stage 2)  (2 pairs) ║   (mute)
+                   ║         ▲ vtrim_i, vtrim_q          ║
+                   ║         │                           ╚═ vq_detector ── cmp ──┐
+ ibias ─ vq_bias ──╨── vq_dac (constant-gm reference,      (mixer, RC low-pass,   │
+                        steered binary units) ◄ code[4:0] ─ vq_strongarm)    vq_cal (SV)
+ clk, en, pd, i_data, q_data                                         search, done, cal_error
+```
+
+This is the first circuit: every block is first-cut transistors from the kit, simulated as a schematic with junction areas and estimated wire loads. Corners, mismatch and layout are open work, listed in `signoff/pending`.
+
+## Results
+
+All figures are from the schematic (no layout exists yet), from `signoff run signoff/modulator.toml` on this machine unless a row names another run. Mismatch figures take the worst of the three fixed-seed samples.
+
+RESULTS_TABLE
+
+The wake run, the longest bench, takes 4.2 CPU minutes at tt when run alone (ngspice 45, one thread, 1.3 us of transient at a 16.4 ps step cap), within the 6 minute budget.
+
+## Using it
+
+Two commands do everything on a fresh machine with the tools listed below:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the logic and runs the wake bench at tt (search in the loop, then the four symbols) and prints its figures |
+| `make check` | runs the measurement and leakage tests (pytest), then `signoff run signoff/modulator.toml`, then prints `signoff/pending` |
+
+`make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first circuit.
+
+Tools that must be on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges each figure against the locked limits), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib) are installed by `.ci/run`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| rf_in | input | carrier, -5 dBm from 50 ohm, AC-coupled on chip. It must be present before the search starts |
+| rf_out | output | QPSK carrier into 50 ohm, AC-coupled on chip |
+| ibias | input | 50 uA into the pin. The pin is opened in power-down |
+| clk | input | 25 MHz clock |
+| pd | input | high: every current off, logic clock gated and logic reset, output muted. It must be held high while vdd ramps, until vdd is within its range, because the logic has no power-on reset of its own |
+| en | input | high with pd low: wake-up and calibration. Low: analog off, done cleared at once |
+| i_data, q_data | input | symbol, Gray-coded: 00 is 0 degrees, 01 is 90, 11 is 180, 10 is 270 |
+| done | output | calibration finished |
+| cal_error | output | the search ended at code 0 or 31 (no carrier, or out of trim range). The output stays muted |
+| code[4:0] | output | trim code, for test |
+
+## Modes
+
+| pd | en | State |
+|---|---|---|
+| 1 | x | power-down: analog off, ibias open, clock gated ahead of every flop, logic reset |
+| 0 | 0 | idle: analog off, logic clocked and waiting |
+| 0 | 1 | wake-up, search, then transmit |
+
+The analog core is on while `pd` is low and either `en` or its synchronised copy `active` is high. `en` low clears the enable synchroniser asynchronously, so even a glitch between clock edges drops `active`. The code then returns to 10000, the counter and `done` clear, and the next high level of `en` starts a new calibration. The `done` pin is the done flag gated by `active`, so it falls with `en` and rises only after the new search. The selector is unmuted by `done & !cal_error & en & !pd` inside the analog core.
+
+Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the bias, the reference and the coupling capacitors with the code at 10000, and three per bit for the five bits (trial bit, two cycles of settling, decision). The StrongARM evaluates while `clk` is high, and the logic samples its latched decision at the next rising edge. `cmp` high means that t90 leads t0 by more than 90 degrees, which a higher code corrects, so the search keeps a trial bit on `cmp` high.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cir/` | one SPICE subcircuit a block: `vq_bias`, `vq_balun`, `vq_polyphase`, `vq_selector`, `vq_detector` with `vq_strongarm`, `vq_dac`, and `vq_core` with the estimated wire loads |
+| `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
+| `tb/` | self-checking logic bench around a detector model, and the reset test |
+| `bench/` | ngspice benches of the sign-off rows, and `bench/lib/` with the logic's d_cosim link and output cells |
+| `meas/vq_measure.py` | phase, amplitude, power and ready time from the benches' transients |
+| `scripts/` | the logic's stock OpenROAD flow and its Liberty leakage estimate |
+| `flow/` | the flow's configuration and constraints |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement and the leakage estimate, their cases, and the planted faults |
+| `doc/` | the design review table and the design notes of each block |
+
+Phase error is the largest deviation of the spacing between adjacent symbols from 90 degrees, so symbols at 0, 95, 180 and 275 degrees read 5 degrees. Phase and amplitude are least-squares fits at the carrier over whole carrier cycles of each symbol's settled window. `t_ready_us` runs from `en` to the later of `done` and the first symbol's envelope staying within 1 dB of its own settled amplitude, with the first symbol held 100 ns after `done`.
+
+## References
+
+- M. Sreedevi and P. Jenopaul, "Analysis of Low Power Transmitters for Wireless Micro Sensor Networks", Medwell Journals, 2011: the direct-digital QPSK topology (sections "Balun", "Quadrature phase shifter", "Switch network").
+- S. Cho and A. P. Chandrakasan, "A 6.5GHz CMOS FSK Modulator for Wireless Sensor Applications": start-up time and the energy per bit of a duty-cycled radio (sections "Introduction" and "Experimental results").
