@@ -46,6 +46,9 @@ xlogic vdd 0 clk pd en cmp active done cal_error cmp_en code4 code3 code2 code1 
 rload rf_out 0 50
 
 .save v(vdd) v(rf_out) v(done) v(cal_error) v(active) v(code4) v(code3) v(code2) v(code1) v(code0)
+* gear, because trapezoidal integration stops with a timestep too small at the balun's input
+* when the core turns off with the carrier still driving it
+.option method=gear
 .tran 20p 5500n 0 {1/(25*fc)}
 
 .control

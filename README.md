@@ -17,9 +17,35 @@ This is the first circuit: every block is first-cut transistors from the kit, si
 
 ## Results
 
-All figures are from the schematic (no layout exists yet), from `signoff run signoff/modulator.toml` on this machine unless a row names another run. Mismatch figures take the worst of the three fixed-seed samples.
+Every figure is from the schematic (no layout exists yet), from one `signoff run signoff/modulator.toml` made by `.ci/run` in a clean clone on this machine, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
 
-RESULTS_TABLE
+| Row | Limit | Result, worst case | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Phase error after calibration, with mismatch | at most 5 deg | 6.46 deg | ss_hot, mismatch sample 1 | wake | open |
+| Phase error with the code held at 10000 (reported beside it) | | 5.63 deg | over 12 runs | openloop | stretch |
+| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 2.87 deg | tt, 2.48 GHz | wake | stretch, met |
+| Phase error at typical, with mismatch | at most 2 deg | 4.75 deg | tt, mismatch sample 1 | wake | stretch, missed |
+| Amplitude imbalance | at most 1.5 dB | 0.79 dB | ss_hot | wake | met |
+| Output power, smallest symbol | at least -15 dBm | -16.39 dBm (-13.2 at tt) | ss_hot | wake | open |
+| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.9 dB | ss_hot | s22 | met |
+| Enable to done, output within 1 dB | at most 1.2 us | 1.003 us | ss_cold | wake | met |
+| Active power, typical | at most 36 mW | 26.2 mW | tt | wake | met |
+| Power-down current, 105 C, 1.98 V | at most 5 uA | 3.60 uA | ff process | pd | met |
+| Liberty leakage of the synthesised logic (estimate, ff, 100 C) | | 0.60 uA | | pd | printed |
+| Trim authority, each way from 10000 | at least 8 deg | 9.87 deg | ss_hot | trim | met |
+| Largest trim step | at most 1 deg | 0.81 deg | ss_cold | trim | met |
+| Detector gain | at least 3 mV/deg | 3.54 mV/deg | ss_hot | detector | met |
+| Detector null at the taps (project row) | at most 0.5 deg | 1.34 deg | ss_hot | detector | open |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 0.95 mV | tt | offset | met |
+| Calibrates and sends all four symbols | 1 | 1 at every corner and sample | | wake | met |
+| Reference start-up from en | at most 320 ns | 148 ns | ss_hot | startup | met |
+| Model against transistors | at most 1.5 deg | | | | not built |
+| Logic bench failures | 0 | 0 | | cal_bench | met |
+| Unknown outputs after reset | 0 | 0 | | cal_reset | met |
+| Routing violations of the logic | 0 | 0 | | cal_flow | met |
+| Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
+
+Open rows and parts not built yet are listed with their reasons in `signoff/pending`.
 
 The wake run, the longest bench, takes 4.2 CPU minutes at tt when run alone (ngspice 45, one thread, 1.3 us of transient at a 16.4 ps step cap), within the 6 minute budget.
 
