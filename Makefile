@@ -45,7 +45,7 @@ cal-flow:
 	scripts/cal_flow.sh
 
 sim: rtl
-	signoff sim signoff/modulator.toml wake --corner $(CORNER)
+	signoff sim signoff/modulator.toml wake --corner $(CORNER) --samples 0
 
 # mode changes on transistors at tt, about 20 CPU minutes, outside CI
 modes: rtl

@@ -47,8 +47,9 @@ not built yet, the finding stands in ``signoff/pending``.
      - ``en`` low clears the enable synchroniser asynchronously, so ``active`` drops with the
        glitch and the calibration restarts. The core stays on while ``en`` or ``active`` is high.
        When ``active`` falls the code returns to 10000 and the counter and ``done`` clear.
-     - Logic bench (``logic_bench``) with a 30 ns glitch between clock edges mid-search. The
-       transistor run of the mode changes (``make modes``) is recorded in ``doc/modes.md``.
+     - Logic bench (``logic_bench``) with a 30 ns glitch between clock edges mid-search. On
+       transistors (``make modes``, ``doc/modes.md``) the search after the glitch ends at code 16,
+       the code of the undisturbed search.
    * - R5
      - Wake-up on an edge of ``en`` missed ``en`` rising before ``pd`` fell, and a second enable
        transmitted unmuted during start-up.
@@ -62,8 +63,10 @@ not built yet, the finding stands in ``signoff/pending``.
      - serious
      - A search that ends at code 0 or 31 raises ``cal_error`` and keeps the output muted. The
        carrier must be present before the search starts.
-     - Logic bench with the comparator stuck at either level, and ``make modes`` without a
-       carrier.
+     - Logic bench with the comparator stuck at either level. On transistors (``make modes``,
+       ``doc/modes.md``) the search without a carrier ends at code 10 with ``cal_error`` low, because
+       the comparator follows its own kickback instead of its offset. That miss stands in
+       ``signoff/pending``.
    * - R7
      - ``t_ready`` ended when the output stayed within 1 dB of its final amplitude, which the
        later symbols' own imbalance pushed past 1.2 us.

@@ -47,7 +47,9 @@ Every figure is from the schematic (no layout exists yet), from one `signoff run
 
 Open rows and parts not built yet are listed with their reasons in `signoff/pending`.
 
-The wake run, the longest bench, takes 4.2 CPU minutes at tt when run alone (ngspice 45, one thread, 1.3 us of transient at a 16.4 ps step cap), within the 6 minute budget.
+The wake run, the longest bench, takes 3.9 CPU minutes at tt when run alone (ngspice 45, one thread, 1.3 us of transient at a 16.4 ps step cap), within the 6 minute budget. The whole `.ci/run` took 1893 s of wall time on this machine's 8 cores and 171.5 CPU minutes in all, which puts a 2-core machine at about 90 minutes, inside CI's 120.
+
+The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
 ## Using it
 
@@ -55,7 +57,7 @@ Two commands do everything on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and runs the wake bench at tt (search in the loop, then the four symbols) and prints its figures |
+| `make sim` | builds the logic and runs the wake bench at tt without mismatch (search in the loop, then the four symbols), with its two band-edge runs, and prints the figures |
 | `make check` | runs the measurement and leakage tests (pytest), then `signoff run signoff/modulator.toml`, then prints `signoff/pending` |
 
 `make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first circuit.
@@ -75,7 +77,7 @@ Tools that must be on the machine: `signoff` (the sign-off command, which runs e
 | en | input | high with pd low: wake-up and calibration. Low: analog off, done cleared at once |
 | i_data, q_data | input | symbol, Gray-coded: 00 is 0 degrees, 01 is 90, 11 is 180, 10 is 270 |
 | done | output | calibration finished |
-| cal_error | output | the search ended at code 0 or 31 (no carrier, or out of trim range). The output stays muted |
+| cal_error | output | the search ended at code 0 or 31 (out of trim range). The output stays muted. A missing carrier is not flagged reliably (doc/modes.md) |
 | code[4:0] | output | trim code, for test |
 
 ## Modes
