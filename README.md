@@ -47,7 +47,7 @@ Every figure is from the schematic (no layout exists yet), from one `signoff run
 
 Open rows and parts not built yet are listed with their reasons in `signoff/pending`.
 
-The wake run, the longest bench, takes 3.9 CPU minutes at tt when run alone (ngspice 45, one thread, 1.3 us of transient at a 16.4 ps step cap), within the 6 minute budget. The whole `.ci/run` took 1893 s of wall time on this machine's 8 cores and 171.5 CPU minutes in all, which puts a 2-core machine at about 90 minutes, inside CI's 120.
+The wake run, the longest bench, takes 3.9 CPU minutes at tt when run alone (ngspice 45, one thread, 1.3 us of transient at a 16.4 ps step cap), within the 6 minute budget. The whole `.ci/run` took 1403 s of wall time on this machine's 8 cores and 121 CPU minutes in all, which puts a 2-core machine at about an hour, inside CI's 120 minutes.
 
 The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
