@@ -36,7 +36,8 @@ let vdiff = v(inp) - v(inn)
 * first rising edge at 60.105 ns (start, 5 ps, half the rise), period 40 ns
 let first_edge = 60.105e-9
 let clock_period = 40e-9
-meas tran t_first when v(cmp)=0.9 rise=1 td=80n
+let half = v(vdd)[0] / 2
+meas tran t_first when v(cmp)=$&half rise=1 td=80n
 
 * the decision was taken at the last rising clock edge before cmp rose
 let edge = first_edge + floor((t_first - first_edge) / clock_period) * clock_period
