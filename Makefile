@@ -54,8 +54,11 @@ modes: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each to its own verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl
-	signoff run signoff/modulator.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"

@@ -45,6 +45,7 @@ rload rf_out 0 50
 
 .save v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz) i(vsupply)
 .save v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270)
 .tran 20p 1300n 0 {1/(25*fc)}
 
 .control
@@ -61,6 +62,7 @@ meas tran code0_v find v(code0) at=1100n
 let final_code = (code4_v gt vdd_half) * 16 + (code3_v gt vdd_half) * 8 + (code2_v gt vdd_half) * 4 + (code1_v gt vdd_half) * 2 + (code0_v gt vdd_half)
 echo "final_code = $&final_code"
 wrdata wake.dat v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz)
+wrdata wake_taps.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz)
 rusage totcputime
 .endc
 .end

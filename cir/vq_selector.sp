@@ -3,8 +3,8 @@
 * symbol inverters
 xi_invert_n i_n i_data vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two nor inputs
 xi_invert_p i_n i_data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two nor inputs
-xq_invert_n q_n q_data vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a pass gate
-xq_invert_p q_n q_data vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a pass gate
+xq_invert_n q_n q_data vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two nor inputs
+xq_invert_p q_n q_data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two nor inputs
 
 * mute
 xquiet_pa quiet_mid cal_error vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -18,44 +18,57 @@ xmute_na mute done mute_mid1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 a
 xmute_nb mute_mid1 en mute_mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
 xmute_nc mute_mid2 quiet vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
 
-* first-level gate drive
-xlow_pa low_mid i_data vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair for two pass gates
-xlow_pb select_low mute low_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair for two pass gates
-xlow_na select_low i_data vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
-xlow_nb select_low mute vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
-xhigh_pa high_mid i_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair for two pass gates
-xhigh_pb select_high mute high_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair for two pass gates
-xhigh_na select_high i_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
-xhigh_nb select_high mute vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+* 2-to-4 decoder
+* each select is a nor3 of mute and the symbol bits, so mute opens every pass gate at once
+xselect0_pa select0_mid1 i_data vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series into 0.5 pf, 4 ns
+xselect0_pb select0_mid2 q_data select0_mid1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect0_pc select0 mute select0_mid2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect0_na select0 i_data vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect0_nb select0 q_data vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect0_nc select0 mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect90_pa select90_mid1 i_data vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect90_pb select90_mid2 q_n select90_mid1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect90_pc select90 mute select90_mid2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect90_na select90 i_data vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect90_nb select90 q_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect90_nc select90 mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect180_pa select180_mid1 i_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect180_pb select180_mid2 q_n select180_mid1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect180_pc select180 mute select180_mid2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect180_na select180 i_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect180_nb select180 q_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect180_nc select180 mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect270_pa select270_mid1 i_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect270_pb select270_mid2 q_data select270_mid1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect270_pc select270 mute select270_mid2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xselect0_pa
+xselect270_na select270 i_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect270_nb select270 q_data vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
+xselect270_nc select270 mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
 
 * tap coupling
 xcouple0 t0 in0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf, 130 ohm against the 500 ohm tap
-xcouple90 t90 in90 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf, 130 ohm against the 500 ohm tap
-xcouple180 t180 in180 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf, 130 ohm against the 500 ohm tap
-xcouple270 t270 in270 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf, 130 ohm against the 500 ohm tap
+xcouple90 t90 in90 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ as xcouple0
+xcouple180 t180 in180 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ as xcouple0
+xcouple270 t270 in270 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ as xcouple0
 xbias0 in0 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
-xbias90 in90 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
-xbias180 in180 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
-xbias270 in270 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
+xbias90 in90 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ as xbias0
+xbias180 in180 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ as xbias0
+xbias270 in270 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ as xbias0
 
 * pass gates
-* i picks a pair at the first level (t0 and t90, or t270 and t180) and q picks within it, so mute only has to open the first level.
-xpass0 in0 select_low q_low vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 ohm on, small off capacitance
-xpass90 in90 select_low q_high vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 ohm on, small off capacitance
-xpass180 in180 select_high q_high vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 ohm on, small off capacitance
-xpass270 in270 select_high q_low vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 ohm on, small off capacitance
-xpass_low q_low q_n common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the first level
-xpass_high q_high q_data common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the first level
-xbias_low q_low vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
-xbias_high q_high vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
-xbias_common common vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
+* four identical gates into one node, so each symbol sees the same path and the three idle taps cancel
+xpass0 in0 select0 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 ohm on, small off capacitance
+xpass90 in90 select90 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
+xpass180 in180 select180 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
+xpass270 in270 select270 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
+xbias_common common vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, holds the node while muted
 
 * gate drive hold
-* the off pass gates couple the idle taps into the path through their gate capacitance, so every pass-gate drive is held at ac ground here. without these the symbols moved by 0.7 degrees and 0.7 db.
-xhold_q q_data vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf ac ground for the gate
-xhold_q_n q_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf ac ground for the gate
-xhold_low select_low vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf ac ground for the gate
-xhold_high select_high vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf ac ground for the gate
+* the off pass gates couple the idle taps into their weakly held gates, so each select is held at ac ground here
+xhold0 select0 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xhold90 select90 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xhold180 select180 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xhold270 select270 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
 
 * output follower
 * the series resistor moves the output impedance into 40 to 65 ohm at every corner.

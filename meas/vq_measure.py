@@ -170,6 +170,12 @@ def symbol_windows(time, i_data, q_data, threshold, start):
             for b, e in zip(begins, ends)]
 
 
+def first_symbol_end(table, vdd):
+    """End of the first symbol of a wake record, where the calibrated taps are read."""
+    windows = symbol_windows(table["time"], table["i_data"], table["q_data"], vdd / 2, 0.0)
+    return windows[0][2]
+
+
 def measure_symbols(table, fc, windows):
     """Fitted amplitude and phase of each symbol over its settled window."""
     amplitudes, phases = [], []
@@ -321,8 +327,15 @@ def bench_figures(bench, folder):
     table = read_table(os.path.join(folder, f"{bench}.dat"), WAKE_COLUMNS)
     fc = table_constant(table, "fc_ghz") * 1e9
     vdd = table_constant(table, "vdd")
-    compute = wake_figures if bench == "wake" else openloop_figures
-    return compute(table, fc, vdd)
+    if bench != "wake":
+        return openloop_figures(table, fc, vdd)
+
+    figures = wake_figures(table, fc, vdd)
+    if figures["done_seen"]:
+        taps = read_table(os.path.join(folder, "wake_taps.dat"), TAP_COLUMNS)
+        stop = first_symbol_end(table, vdd)
+        figures["tap_skew_deg"] = tap_skew(taps, fc, stop - FIRST_SYMBOL_WINDOW_S, stop)
+    return figures
 
 
 def main(argv=None):

@@ -179,7 +179,7 @@ def test_trim_needs_32_codes():
 # whole wake record
 
 def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 180, 270),
-               amplitudes=(0.1, 0.1, 0.1, 0.1)):
+               amplitudes=(0.1, 0.1, 0.1, 0.1), tap_skew_deg=1.5):
     t_en = 20e-9
     first_end = done_at + 100e-9
     ends = [first_end, first_end + 60e-9, first_end + 120e-9, first_end + 180e-9]
@@ -204,6 +204,29 @@ def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 18
                np.full_like(time, VDD), np.full_like(time, FC / 1e9)]
     data = np.column_stack([x for column in columns for x in (time, column)])
     np.savetxt(path, data)
+
+    # taps settle to their calibrated skew once done rises
+    taps = []
+    for nominal_phase, skewed in ((0.0, 0.0), (90.0, 1.0), (180.0, 0.0), (270.0, 1.0)):
+        final = carrier(time, 0.3, nominal_phase + skewed * tap_skew_deg)
+        early = carrier(time, 0.3, nominal_phase + skewed * 8.0)
+        taps.append(np.where(time > done_at, final, early))
+    columns = taps + [np.full_like(time, FC / 1e9)]
+    data = np.column_stack([x for column in columns for x in (time, column)])
+    np.savetxt(os.path.join(os.path.dirname(path), "wake_taps.dat"), data)
+
+
+def test_wake_reads_calibrated_tap_skew(tmp_path):
+    write_wake(tmp_path / "wake.dat", tap_skew_deg=1.5)
+    assert vm.bench_figures("wake", str(tmp_path))["tap_skew_deg"] == pytest.approx(1.5, abs=0.05)
+    write_wake(tmp_path / "wake.dat", tap_skew_deg=-0.7)
+    assert vm.bench_figures("wake", str(tmp_path))["tap_skew_deg"] == pytest.approx(-0.7, abs=0.05)
+
+
+def test_wake_without_taps_fails(tmp_path):
+    write_wake(tmp_path / "wake.dat")
+    os.remove(tmp_path / "wake_taps.dat")
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
 
 
 def test_wake_figures_from_record(tmp_path):
