@@ -3,11 +3,21 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl sim modes test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl layout sim modes crossings test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
 rtl: build/vq_cal build/vq_cal_synth.v
+
+# drawn blocks, from their klayout.db scripts
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := vq_selector
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/vq_layout.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 # the clock-gate cell comes from the kit's own Verilog model
 build/vq_cal: rtl/vq_cal.sv
@@ -51,13 +61,29 @@ sim: rtl
 modes: rtl
 	signoff sim signoff/modulator.toml modes --corner tt
 
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := openloop trim detector offset s22 startup
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_high_supply ss_hot_rc_low ff_cold_rc_high
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+
+# one bench at a time in its own run folder, so runs of different benches can go in parallel
+build/crossings/%.log: rtl
+	mkdir -p build/crossings
+	rm -f $@.partial
+	for corner in $(CROSSINGS); do \
+		signoff sim bench/crossings.toml $* --corner $$corner --samples 0 >> $@.partial 2>&1 \
+			|| echo "crossing run failed: $* $$corner" >> $@.partial; \
+	done
+	mv $@.partial $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each to its own verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

@@ -76,13 +76,13 @@ xcouple_gate common follower_gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 p
 xbias_gate follower_gate vdd vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, gate sits at vdd
 xfollower vdd follower_gate follower vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 um, 1/gm near 40 ohm at 4 ma
 xsink follower nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=80 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 ma
-xseries1 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
-xseries2 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
-xseries3 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
-xseries4 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
-xseries5 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
-xseries6 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
-xseries7 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
-xseries8 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ eight in parallel, 13 ohm
+xseries1 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+xseries2 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+xseries3 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+xseries4 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+xseries5 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+xseries6 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+xseries7 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+xseries8 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
 xcouple_out drive rf_out sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf, 8 ohm at 2.44 ghz
 .ends

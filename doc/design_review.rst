@@ -116,3 +116,108 @@ not built yet, the finding stands in ``signoff/pending``.
        gated by ``active``, so ``done`` falls with ``en`` and rises only after the new search.
      - Logic bench case of a 20 ns ``en`` low while ``done`` is high: ``done`` falls with ``en``,
        stays low for the new search and rises on its 25th cycle.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists, its design notes, its sign-off run and reruns of
+its worst case with more nodes saved. Cases R11 to R16 come from that review and R17 to R23 from a
+review of the changes that followed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - The search ended 3.4 degrees of tap skew from quadrature (wake, ss_hot, mismatch sample
+       1). The single mixer nulled at +2.7 degrees (1.34 without mismatch), because its RF port
+       is resistive and its LO port capacitive, and the comparator switched near +3 mV.
+     - serious
+     - Two double-balanced mixers with their ports swapped, summed into one low-pass, so the port
+       lead cancels. Switches sized for a 3-sigma null shift of 0.5 degrees. The comparator's
+       threshold is measured inside the loop.
+     - ``detector_null`` with three mismatch samples at every corner, the detector bench's
+       threshold figure, the wake bench's calibrated tap skew (``tap_skew_deg``),
+       ``phase_error_calibrated``, and the loop error table in the design notes.
+   * - R12
+     - The 0/180 and 90/270 separations at rf_out were 2.4 degrees off 180 at tt and 4.1 degrees
+       off at ss_hot, from about 3 % common mode and from even harmonics that the follower turns
+       into phase. The trim cannot correct them.
+     - serious
+     - Common mode at rf_out under 0.4 % and separations within 0.5 degrees, mainly through the
+       balun's balance (R13, R17).
+     - The openloop bench prints both separations and the common-mode share at rf_out at every
+       corner; ``phase_error_calibrated``.
+   * - R13
+     - At -5 dBm the matched input carried 3.6 mA peak against the common gate's 1.5 mA, so both
+       balun sides cut off every cycle, bn ran 20 % above bp and the output reached -16.4 dBm at
+       ss_hot.
+     - serious
+     - Neither balun side cuts off under the full carrier. bp and bn within 0.3 dB and 1 degree.
+     - The openloop bench's balun balance figures at every corner; ``output_power``.
+   * - R14
+     - The DAC reference (w=0.5 l=0.5 pair, its four-times device drawn with m=4) fell to 0.2 to
+       0.9 of its current at ss_cold over mismatch draws, and the trim authority below 1 degree.
+       The trim rows ran without mismatch.
+     - serious
+     - Every ratio built from separate instances, every device at least 4 um2, and the 3-sigma
+       spread of the step within 8 %. The trim and start-up rows run with three mismatch samples.
+     - ``trim_authority``, ``trim_step`` and ``reference_startup`` with samples at every corner.
+   * - R15
+     - The DAC was steered binary current units, not a string with complementary taps, and its
+       steps ran from 0.60 to 1.50 LSB over mismatch draws.
+     - serious
+     - One 32-unit res_high_po string, tap k to the I shunts and tap 32-k to the Q shunts,
+       through switch trees whose only load is the shunt gates.
+     - ``trim_step`` with samples at every corner.
+   * - R16
+     - The selector was a tree of six pass devices. Its half-selected idle tap added about -0.45
+       degrees of skew after the detector and the paths differed between symbols.
+     - serious
+     - Four identical pass NMOS into one node, driven by a 2-to-4 decoder with the mute.
+     - The openloop bench's separations, ``selector_s22`` on the selector alone, and
+       ``phase_error_calibrated``.
+   * - R17
+     - A cascode on the pair tails does not fit at ss_hot, where a 350 mV tap leaves the tail node
+       at most 0.27 V.
+     - serious
+     - The plain mirror tail stays, and common mode is removed at the balun.
+     - ``output_power`` and the openloop separations at ss_hot.
+   * - R18
+     - With a 15 % reference spread the ratio of step to authority over the corners reaches 0.111
+       (0.122 with the string feed), against the 0.100 that 9 degrees and 0.9 degree steps need.
+     - serious
+     - The 3-sigma spread of the step, reference and string feed together, within 8 %.
+     - ``trim_authority`` and ``trim_step`` with samples.
+   * - R19
+     - A start-up device that conducts whenever the reference is off also conducts in power-down,
+       30 to 60 uA at ff, 105 C, 1.98 V.
+     - serious
+     - The start-up device is enabled by ``on``.
+     - ``powerdown_current`` at every process corner.
+   * - R20
+     - The CI run list came to about 240 CPU minutes, about 46 minutes on 8 cores.
+     - serious
+     - The trim bench is one transient stepping the code from one operating point.
+     - CI wall time recorded in the README at each landing.
+   * - R21
+     - Five PMOS switches in series at ss_cold add a 4 to 8 ns pole to a decision window that the
+       low-pass already fills.
+     - minor
+     - Switch trees sized for a time constant of at most 2 ns into the shunt gates.
+     - ``phase_error_calibrated`` at ss_cold, and the DAC settling figures in the design notes.
+   * - R22
+     - A common gate above 3.6 mA puts the balun at 8.4 to 8.8 mA, above its 8.0 mA budget.
+     - minor
+     - Balun budget 8.8 mA, active power 32 mW at tt.
+     - ``active_power``.
+   * - R23
+     - The two null budgets (0.3 and 0.5 degrees) add to 0.8, not 0.7.
+     - minor
+     - Calibrated sum 3.75 degrees.
+     - ``phase_error_calibrated`` and the loop error table.
