@@ -31,10 +31,10 @@ rpd pd_source pd 1k
 ven en_source 0 pwl(0 0 30n 0 30.5n {vdd})
 ren en_source en 1k
 
-* first symbol held 100 ns past done (1020 ns), then 90, 180 and 270 for 60 ns each
-vi i_source 0 pwl(0 0 1180n 0 1180.5n {vdd})
+* first symbol held 110 ns past the done edge at 1020 ns, then 90, 180 and 270 for 60 ns each
+vi i_source 0 pwl(0 0 1190n 0 1190.5n {vdd})
 ri i_source i_data 1k
-vq q_source 0 pwl(0 0 1120n 0 1120.5n {vdd} 1240n {vdd} 1240.5n 0)
+vq q_source 0 pwl(0 0 1130n 0 1130.5n {vdd} 1250n {vdd} 1250.5n 0)
 rq q_source q_data 1k
 
 xcore vdd 0 rf_in rf_out ibias clk pd en i_data q_data
@@ -46,11 +46,11 @@ rload rf_out 0 50
 .save v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz) i(vsupply)
 .save v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270)
-.tran 20p 1300n 0 {1/(25*fc)}
+.tran 20p 1310n 0 {1/(25*fc)}
 
 .control
 run
-meas tran i_active avg i(vsupply) from=1060n to=1300n
+meas tran i_active avg i(vsupply) from=1060n to=1310n
 let p_mw = -i_active * v(vdd)[0] * 1e3
 echo "p_active_mw = $&p_mw"
 let vdd_half = v(vdd)[0] / 2

@@ -45,16 +45,25 @@ class Canvas:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.transform = db.DCplxTrans()
 
     def rect(self, layer, x1, y1, x2, y2):
+        """Box in the canvas's own coordinates, placed through its current transform."""
         box = Rect(x1, y1, x2, y2)
-        self.cell.shapes(self.layers[layer]).insert(db.DBox(box.x1, box.y1, box.x2, box.y2))
+        placed = self.transform * db.DBox(box.x1, box.y1, box.x2, box.y2)
+        self.cell.shapes(self.layers[layer]).insert(placed)
         return box
+
+    def place(self, x, y):
+        """Absolute position of a point given in the current coordinates."""
+        point = self.transform * db.DPoint(x, y)
+        return point.x, point.y
 
     def box(self, layer, box):
         return self.rect(layer, box.x1, box.y1, box.x2, box.y2)
 
     def label(self, layer, text, x, y):
+        x, y = self.place(x, y)
         self.cell.shapes(self.layers[layer + "_label"]).insert(
             db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -331,3 +340,67 @@ def landing(canvas, x, y, bottom, top, size=0.5):
     """Via stack from layer bottom up to layer top, centred at (x, y)."""
     half = size / 2
     canvas.via_stack(Rect(x - half, y - half, x + half, y + half), bottom, top)
+
+
+def interdigitated(canvas, kind, x, y, w, l, strips, gates, gap=0.3):
+    """Fingers of two devices sharing one diffusion.
+
+    strips: for each diffusion strip, "up" (met1 to a bus above the top gate bar), "down" (met1 to a
+    bus below the bottom gate bar) or "mid" (a via to a met2 bus across the device's middle).
+    gates: for each finger, "top" or "bottom", the bar that joins it.
+    Returns the up, down and mid buses and the met1 pads of the two bars' contacts.
+    """
+    sd = 0.29
+    pitch = l + sd
+    count = len(gates)
+    length = count * l + (count + 1) * sd
+    diff = canvas.rect("diff", x, y, x + length, y + w)
+    canvas.box("nsdm" if kind == "n" else "psdm", diff.grown(0.125))
+    if kind == "p":
+        canvas.box("nwell", diff.grown(0.18))
+
+    top_y = y + w + 0.34
+    bottom_y = y - 0.67
+    bars = {}
+    for side, bar_y in (("top", top_y), ("bottom", bottom_y)):
+        fingers = [k for k, gate in enumerate(gates) if gate == side]
+        if not fingers:
+            continue
+        x1 = x + sd + fingers[0] * pitch
+        x2 = x + sd + fingers[-1] * pitch + l
+        bar = canvas.rect("poly", x1 - 0.65, bar_y, x2, bar_y + 0.33)
+        contact = canvas.rect("licon", bar.x1 + 0.08, bar.cy - 0.085, bar.x1 + 0.25, bar.cy + 0.085)
+        canvas.box("npc", contact.grown(0.1))
+        pad = Rect(contact.x1, contact.y1 - 0.08, contact.x2, contact.y2 + 0.08)
+        canvas.box("li", pad)
+        canvas.cuts("mcon", pad)
+        bars[side] = Rect(pad.x1 - 0.03, pad.y1, pad.x2 + 0.03, pad.y2)
+        for k in fingers:
+            gx = x + sd + k * pitch
+            if side == "top":
+                canvas.rect("poly", gx, y - 0.13, gx + l, bar_y)
+            else:
+                canvas.rect("poly", gx, bar_y + 0.33, gx + l, y + w + 0.13)
+
+    up_bus = Rect(x, top_y + 0.33 + gap, x + length, top_y + 0.33 + gap + 0.3)
+    down_bus = Rect(x, bottom_y - gap - 0.3, x + length, bottom_y - gap)
+    mid_bus = Rect(x, y + w / 2 - 0.2, x + length, y + w / 2 + 0.2)
+    for k, role in enumerate(strips):
+        sx = x + k * pitch + (sd - 0.17) / 2
+        column(canvas, Rect(sx, y + 0.1, sx + 0.17, y + w - 0.1))
+        canvas.rect("li", sx, y + 0.02, sx + 0.17, y + w - 0.02)
+        if role == "up":
+            canvas.rect("met1", sx - 0.03, y + 0.02, sx + 0.2, up_bus.y2)
+        elif role == "down":
+            canvas.rect("met1", sx - 0.03, down_bus.y1, sx + 0.2, y + w - 0.02)
+        else:
+            canvas.rect("met1", sx - 0.03, y + 0.02, sx + 0.2, y + w - 0.02)
+            canvas.cuts("via", Rect(sx - 0.065, mid_bus.y1, sx + 0.235, mid_bus.y2))
+    if "up" in strips:
+        canvas.box("met1", up_bus)
+    if "down" in strips:
+        canvas.box("met1", down_bus)
+    if "mid" in strips:
+        canvas.box("met2", mid_bus)
+    return {"up": up_bus, "down": down_bus, "mid": mid_bus, "top": bars.get("top"),
+            "bottom": bars.get("bottom"), "diff": diff}
