@@ -16,8 +16,10 @@ vinp cm_p 0 pwl(0 {vcm-span/4} {start} {vcm-span/4} {start+cycles*period} {vcm+s
 vinn cm_n 0 pwl(0 {vcm+span/4} {start} {vcm+span/4} {start+cycles*period} {vcm-span/4})
 
 * same ladder as in vq_detector
-xr1p cm_p mid_p 0 sky130_fd_pr__res_high_po w=0.35 l=29
-xr1n cm_n mid_n 0 sky130_fd_pr__res_high_po w=0.35 l=29
+xrap cm_p mid_p 0 sky130_fd_pr__res_high_po w=0.35 l=58.5
+xrbp cm_p mid_p 0 sky130_fd_pr__res_high_po w=0.35 l=58.5
+xran cm_n mid_n 0 sky130_fd_pr__res_high_po w=0.35 l=58.5
+xrbn cm_n mid_n 0 sky130_fd_pr__res_high_po w=0.35 l=58.5
 xc1p mid_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 xc1n mid_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 xr2p mid_p inp 0 sky130_fd_pr__res_high_po w=0.69 l=45.95

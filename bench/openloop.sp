@@ -36,11 +36,17 @@ xcore vdd 0 rf_in rf_out ibias clk pd en i_data q_data
 
 rload rf_out 0 50
 
-.save v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz)
+.save v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz) i(vsupply)
+.save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(xcore.bp) v(xcore.bn)
 .tran 20p 180n 0 {1/(25*fc)}
 
 .control
 run
+meas tran i_active avg i(vsupply) from=15n to=180n
+let p_mw = -i_active * v(vdd)[0] * 1e3
+echo "p_active_mw = $&p_mw"
 wrdata openloop.dat v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz)
++ v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(xcore.bp) v(xcore.bn)
+rusage totcputime
 .endc
 .end

@@ -1,4 +1,4 @@
-vq_core trim sweep, steady state at each of the 32 codes
+vq_core trim sweep, the code stepped through 0 to 31 in one transient
 .include ../cir/vq_bias.sp
 .include ../cir/vq_balun.sp
 .include ../cir/vq_polyphase.sp
@@ -10,7 +10,7 @@ vq_core trim sweep, steady state at each of the 32 codes
 .include $ROOT/bench/lib/vq_logic_drive.sp
 
 .param fc=2.44e9
-.param b4=1 b3=0 b2=0 b1=0 b0=0
+.param lead=12n dwell=8n edge=100p
 
 vsupply vdd 0 {vdd}
 vfc fc_ghz 0 {fc/1e9}
@@ -25,11 +25,18 @@ ren vdd en 1k
 ri i_data 0 1k
 rq q_data 0 1k
 
-vb4 code4_in 0 {b4*vdd}
-vb3 code3_in 0 {b3*vdd}
-vb2 code2_in 0 {b2*vdd}
-vb1 code1_in 0 {b1*vdd}
-vb0 code0_in 0 {b0*vdd}
+* binary count, one code each dwell after the lead
+* each source repeats from t=edge with a period of twice its half period
+vcode0 code0_in 0 pwl(0 0 {edge} 0 {dwell} 0 {dwell+edge} {vdd} {2*dwell} {vdd} {2*dwell+edge} 0)
++ r={edge} td={lead-dwell}
+vcode1 code1_in 0 pwl(0 0 {edge} 0 {2*dwell} 0 {2*dwell+edge} {vdd} {4*dwell} {vdd} {4*dwell+edge} 0)
++ r={edge} td={lead-dwell}
+vcode2 code2_in 0 pwl(0 0 {edge} 0 {4*dwell} 0 {4*dwell+edge} {vdd} {8*dwell} {vdd} {8*dwell+edge} 0)
++ r={edge} td={lead-dwell}
+vcode3 code3_in 0 pwl(0 0 {edge} 0 {8*dwell} 0 {8*dwell+edge} {vdd} {16*dwell} {vdd} {16*dwell+edge} 0)
++ r={edge} td={lead-dwell}
+vcode4 code4_in 0 pwl(0 0 {edge} 0 {16*dwell} 0 {16*dwell+edge} {vdd} {32*dwell} {vdd} {32*dwell+edge} 0)
++ r={edge} td={lead-dwell}
 xdrive vdd 0 vdd 0 0 0 code4_in code3_in code2_in code1_in code0_in
 + active done cal_error cmp_en code4 code3 code2 code1 code0 vq_logic_drive
 xcore vdd 0 rf_in rf_out ibias clk pd en i_data q_data
@@ -37,27 +44,12 @@ xcore vdd 0 rf_in rf_out ibias clk pd en i_data q_data
 
 rload rf_out 0 50
 
-.save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz)
-.tran 20p 12n 0 {1/(25*fc)}
+.save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(vdd)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.tran 20p {lead+31*dwell} 0 {1/(25*fc)}
 
 .control
-let code = 0
-while code < 32
-  let bit4 = floor(code / 16)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit0 = code - 2 * floor(code / 2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  reset
-  run
-  set fname = "trim{$&code}.dat"
-  wrdata $fname v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz)
-  let code = code + 1
-end
+run
+wrdata trim.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

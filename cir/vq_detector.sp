@@ -10,51 +10,64 @@ xonn on_b on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * of power-up.
 xbsw bias_top on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, 0.1 v drop at 40 uA
 xrtop bias_top lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm
-xbdio lo_bias lo_bias mix_bias vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ switch replica at 7.5 times its width, sets the switch overdrive
+xbdio lo_bias lo_bias mix_bias vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ switch replica at 7.5 times its width, sets the switch overdrive
 xrbot mix_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=12.1 $ 13 kohm, mixer level 0.38 v at tt
 xclo lo_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the node against common-mode kicks
-xcmb mix_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, as xclo
+xcmb mix_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xclo
 
-* lo port
-xcl0 t0 lo_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pf, with xrl0 a 10.7 ns high-pass matched to the rf port
-xcl1 t180 lo_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ as xcl0
-xrl0 lo_p lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=6.2 $ 7.1 kohm, copies the rf port's resistive load so all four taps see the same load
-xrl1 lo_n lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=6.2 $ as xrl0
+* gate ports
+xcg0 t0 g0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf
+xcg90 t90 g90 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcg180 t180 g180 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcg270 t270 g270 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xrg0 g0 lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1 $ 25 kohm, 25 ns with the coupling capacitor
+xrg90 g90 lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1
+xrg180 g180 lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1
+xrg270 g270 lo_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1
 
-* rf port
-xcr0 t90 rf_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pf, as xcl0
-xcr1 t270 rf_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ as xcr0
-xrr0 rf_p mix_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1 $ 25 kohm, in parallel with the mixer input gives 7 kohm
-xrr1 rf_n mix_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1 $ as xrr0
-* The series resistors lag the rf drive to cancel the lead that the mixer's output capacitance adds.
-* They are sized for a null near +0.3 degrees at tt rather than zero, because the selector's pass-gate
-* tree adds about -0.45 degrees of I/Q skew after the taps, which the muted search cannot see.
-xrs0 rf_p sw_p vss sky130_fd_pr__res_high_po w=2.85 l=2.8 $ 440 ohm, null compensation
-xrs1 rf_n sw_n vss sky130_fd_pr__res_high_po w=2.85 l=2.8 $ as xrs0
+* source ports
+xcs0 t0 s0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf
+xcs90 t90 s90 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcs180 t180 s180 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcs270 t270 s270 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xrs0 s0 mix_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1 $ 25 kohm
+xrs90 s90 mix_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1
+xrs180 s180 mix_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1
+xrs270 s270 mix_bias vss sky130_fd_pr__res_high_po w=0.35 l=24.1
 
-* mixer
-xm1 sw_n lo_p mix_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four times the minimum area, each switch's threshold moves the null
-xm2 sw_p lo_n mix_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
-xm3 sw_p lo_p mix_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
-xm4 sw_n lo_n mix_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
+* mixer a, lo 0/180, rf 90/270
+* Each switch's threshold mismatch against the lo slope moves the null, so the switches have four
+* times the area of w=1 l=0.3 at the same aspect ratio.
+xma1 s270 g0 mixa_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2 s90 g180 mixa_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma3 s90 g0 mixa_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma4 s270 g180 mixa_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mixer b, lo 90/270, rf 0/180
+xmb1 s180 g90 mixb_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb2 s0 g270 mixb_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb3 s0 g90 mixb_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb4 s180 g270 mixb_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * low-pass
-xr1p mix_p mid_p vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, also the mixer load
-xr1n mix_n mid_n vss sky130_fd_pr__res_high_po w=0.35 l=29 $ as xr1p
-xc1p mid_p vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ 0.13 pf, 4 ns pole
-xc1n mid_n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ as xc1p
+xrap mixa_p mid_p vss sky130_fd_pr__res_high_po w=0.35 l=58.5 $ 56 kohm, each mixer's load, 28 kohm with its twin
+xrbp mixb_p mid_p vss sky130_fd_pr__res_high_po w=0.35 l=58.5
+xran mixa_n mid_n vss sky130_fd_pr__res_high_po w=0.35 l=58.5
+xrbn mixb_n mid_n vss sky130_fd_pr__res_high_po w=0.35 l=58.5
+xc1p mid_p vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ 0.13 pf
+xc1n mid_n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 xr2p mid_p lp_p vss sky130_fd_pr__res_high_po w=0.69 l=45.95 $ 22 kohm, wide because its mismatch turns the comparator's common-mode kick into offset
-xr2n mid_n lp_n vss sky130_fd_pr__res_high_po w=0.69 l=45.95 $ as xr2p
-xc2p lp_p vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pf, with the comparator input a 4 ns pole
-xc2n lp_n vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ as xc2p
+xr2n mid_n lp_n vss sky130_fd_pr__res_high_po w=0.69 l=45.95
+xc2p lp_p vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pf
+xc2n lp_n vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * comparator clock
-xcgp1 clk_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand pull-up
-xcgp2 clk_nand cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand pull-up
-xcgn1 clk_nand clk clk_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the inverter width
-xcgn2 clk_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-xcip clkc clk_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the comparator clock inverter
-xcin clkc clk_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the pmos
+xcgp1 clk_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcgp2 clk_nand cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcgn1 clk_nand clk clk_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcgn2 clk_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcip clkc clk_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcin clkc clk_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xsa vdd vss on clkc lp_p lp_n cmp vq_strongarm
 

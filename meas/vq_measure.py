@@ -17,6 +17,9 @@ FIRST_SYMBOL_HOLD_S = 100e-9
 FIRST_SYMBOL_WINDOW_S = 40e-9
 READY_TOLERANCE_DB = 1.0
 ORDER_TOLERANCE_DEG = 45.0
+TRIM_GLITCH_S = 1e-9
+TRIM_SETTLE_S = 3e-9
+TRIM_FIT_S = 4e-9
 
 # Gray coding of (i_data, q_data) to the nominal symbol phase
 GRAY_PHASE = {(0, 0): 0, (0, 1): 90, (1, 1): 180, (1, 0): 270}
@@ -56,13 +59,15 @@ def cycle_phasors(rows, fc, start):
     return 2.0 / SAMPLES_PER_CYCLE * (rows @ np.exp(-1j * angle)) * rotation
 
 
-def fit_carrier(time, value, fc, start, stop):
-    """Amplitude and phase (deg) of value = A cos(2 pi fc t + phi) + offset.
-
-    The window is cut to a whole number of carrier cycles from its start.
-    """
+def carrier_phasor(time, value, fc, start, stop):
+    """Phasor of value at the carrier, cut to whole carrier cycles from start."""
     rows = resample_cycles(time, value, fc, start, stop)
-    phasor = cycle_phasors(rows, fc, start).mean()
+    return complex(cycle_phasors(rows, fc, start).mean())
+
+
+def fit_carrier(time, value, fc, start, stop):
+    """Amplitude and phase (deg) of value = A cos(2 pi fc t + phi) + offset."""
+    phasor = carrier_phasor(time, value, fc, start, stop)
     return abs(phasor), math.degrees(np.angle(phasor))
 
 
@@ -82,6 +87,38 @@ def phase_error(phases):
 def iq_skew(phases):
     """I/Q skew: mean of the 0-to-90 and 180-to-270 spacings, less 90 degrees."""
     return 0.5 * (wrap_deg(phases[1] - phases[0]) + wrap_deg(phases[3] - phases[2])) - 90.0
+
+
+def opposite_separations(phasors):
+    """0/180 and 90/270 separations less 180 degrees, from four phasors in symbol order."""
+    if len(phasors) != 4:
+        raise MeasureError(f"expected four phasors, got {len(phasors)}")
+    if min(abs(phasor) for phasor in phasors) <= 0:
+        raise MeasureError("a phasor has no amplitude")
+    return [wrap_deg(math.degrees(np.angle(phasors[k + 2] / phasors[k])) - 180.0)
+            for k in (0, 1)]
+
+
+def common_mode_share(phasors):
+    """Magnitude of the mean of four phasors over their mean amplitude.
+
+    A balanced set sums to zero whatever its I/Q skew, so what is left is the
+    component that every phasor shares.
+    """
+    if len(phasors) != 4:
+        raise MeasureError(f"expected four phasors, got {len(phasors)}")
+    mean_amplitude = float(np.mean(np.abs(phasors)))
+    if mean_amplitude <= 0:
+        raise MeasureError("the phasors have no amplitude")
+    return abs(complex(np.mean(phasors))) / mean_amplitude
+
+
+def balance(positive, negative):
+    """Ratio in dB and phase off 180 degrees of the negative output against the positive."""
+    if abs(positive) <= 0 or abs(negative) <= 0:
+        raise MeasureError("a balun output has no amplitude")
+    ratio = negative / positive
+    return 20 * math.log10(abs(ratio)), wrap_deg(math.degrees(np.angle(ratio)) - 180.0)
 
 
 def amplitude_imbalance_db(amplitudes):
@@ -176,15 +213,16 @@ def first_symbol_end(table, vdd):
     return windows[0][2]
 
 
+def symbol_phasors(table, name, fc, windows):
+    """Phasor of one column over each symbol's settled window."""
+    return [carrier_phasor(table["time"], table[name], fc, begin + SETTLE_SKIP_S, end)
+            for _, begin, end in windows]
+
+
 def measure_symbols(table, fc, windows):
     """Fitted amplitude and phase of each symbol over its settled window."""
-    amplitudes, phases = [], []
-    for _, begin, end in windows:
-        amplitude, phase = fit_carrier(table["time"], table["rf_out"], fc,
-                                       begin + SETTLE_SKIP_S, end)
-        amplitudes.append(amplitude)
-        phases.append(phase)
-    return amplitudes, phases
+    phasors = symbol_phasors(table, "rf_out", fc, windows)
+    return [abs(p) for p in phasors], [math.degrees(np.angle(p)) for p in phasors]
 
 
 def wake_figures(table, fc, vdd):
@@ -232,13 +270,34 @@ def openloop_figures(table, fc, vdd):
     windows = symbol_windows(table["time"], table["i_data"], table["q_data"], vdd / 2, 0.0)
     if [phase for phase, _, _ in windows] != [0, 90, 180, 270]:
         raise MeasureError("symbol sequence is not 0, 90, 180, 270")
-    amplitudes, phases = measure_symbols(table, fc, windows)
-    return {
+    outputs = symbol_phasors(table, "rf_out", fc, windows)
+    amplitudes = [abs(p) for p in outputs]
+    phases = [math.degrees(np.angle(p)) for p in outputs]
+    figures = {
         "phase_error_deg": phase_error(phases),
         "iq_skew_deg": iq_skew(phases),
         "amp_imbalance_db": amplitude_imbalance_db(amplitudes),
         "pout_dbm": power_dbm(min(amplitudes)),
     }
+    separation_0_180, separation_90_270 = opposite_separations(outputs)
+    figures["sep_0_180_deg"] = separation_0_180
+    figures["sep_90_270_deg"] = separation_90_270
+    figures["cm_share_pct"] = 100 * common_mode_share(outputs)
+
+    # taps and balun outputs do not change with the symbol, so every settled window counts
+    def settled(name):
+        return complex(np.mean(symbol_phasors(table, name, fc, windows)))
+
+    taps = [settled(name) for name in ("t0", "t90", "t180", "t270")]
+    tap_0_180, tap_90_270 = opposite_separations(taps)
+    figures["tap_sep_0_180_deg"] = tap_0_180
+    figures["tap_sep_90_270_deg"] = tap_90_270
+    figures["tap_cm_share_pct"] = 100 * common_mode_share(taps)
+    figures["tap_amp_min_mv"] = 1e3 * min(abs(p) for p in taps)
+    ratio_db, phase_deg = balance(settled("bp"), settled("bn"))
+    figures["balun_ratio_db"] = ratio_db
+    figures["balun_phase_deg"] = phase_deg
+    return figures
 
 
 def tap_skew(table, fc, start, stop):
@@ -248,6 +307,51 @@ def tap_skew(table, fc, start, stop):
         _, phase = fit_carrier(table["time"], table[name], fc, start, stop)
         phases.append(phase)
     return iq_skew(phases)
+
+
+def code_windows(time, bits, threshold):
+    """Runs of one code, glitches between codes dropped: {code: (begin, end)}.
+
+    bits: code4 to code0, most significant first. A run ends where the next
+    kept run begins, so its end is the edge that leaves it.
+    """
+    code = np.zeros(len(time), dtype=int)
+    for bit in bits:
+        code = 2 * code + (bit > threshold).astype(int)
+    changes = np.flatnonzero(np.diff(code)) + 1
+    begins = np.concatenate([[0], changes])
+    ends = np.concatenate([changes, [len(time) - 1]])
+    runs = []
+    for begin, end in zip(begins, ends):
+        if time[end] - time[begin] < TRIM_GLITCH_S:
+            continue
+        if runs and runs[-1][0] == code[begin]:
+            runs[-1][2] = time[end]
+        else:
+            runs.append([code[begin], time[begin], time[end]])
+    windows = {}
+    for index, (value, begin, end) in enumerate(runs):
+        if value in windows:
+            raise MeasureError(f"code {value} appears twice")
+        stop = runs[index + 1][1] if index + 1 < len(runs) else end
+        windows[int(value)] = (begin, stop)
+    return windows
+
+
+def code_skews(table, fc, vdd):
+    """I/Q skew at the taps for each of the 32 codes, over the end of its dwell."""
+    bits = [table[f"code{bit}"] for bit in range(4, -1, -1)]
+    windows = code_windows(table["time"], bits, vdd / 2)
+    missing = sorted(set(range(32)) - set(windows))
+    if missing:
+        raise MeasureError(f"codes {missing} never held")
+    skews = []
+    for code in range(32):
+        begin, end = windows[code]
+        if end - begin < TRIM_SETTLE_S + TRIM_FIT_S:
+            raise MeasureError(f"code {code} held {(end - begin) * 1e9:.3g} ns, too short to settle")
+        skews.append(tap_skew(table, fc, end - TRIM_FIT_S, end))
+    return skews
 
 
 def trim_figures(skews):
@@ -286,6 +390,32 @@ def detector_figures(points):
     }
 
 
+def comparator_threshold(time, difference, clock, decision, start):
+    """Input at which the clocked comparator turns from low to high decisions (V).
+
+    Each rising clock edge after start samples the input just before the edge, and
+    its decision is the latched output just before the next edge.
+    """
+    if np.ptp(clock) < 0.1:
+        raise MeasureError("the comparator clock does not toggle")
+    level = 0.5 * (np.max(clock) + np.min(clock))
+    edges = []
+    after = start
+    while True:
+        edge = crossing_time(time, clock, level, rising=True, after=after)
+        if edge is None:
+            break
+        edges.append(edge)
+        after = edge + 1e-12
+    if len(edges) < 3:
+        raise MeasureError("fewer than two comparator decisions after the start")
+    inputs = np.interp(np.array(edges[:-1]) - THRESHOLD_SAMPLE_S, time, difference)
+    highs = np.interp(np.array(edges[1:]) - THRESHOLD_SAMPLE_S, time, decision) > level
+    if highs.all() or not highs.any():
+        raise MeasureError("every decision is the same, so the threshold lies outside the ramp")
+    return 0.5 * (np.max(inputs[~highs]) + np.min(inputs[highs]))
+
+
 def table_constant(table, name):
     """A supply or frequency written by the deck as a constant column."""
     values = table[name]
@@ -295,21 +425,23 @@ def table_constant(table, name):
 
 
 WAKE_COLUMNS = ["rf_out", "en", "done", "cal_error", "i_data", "q_data", "vdd", "fc_ghz"]
+OPENLOOP_COLUMNS = WAKE_COLUMNS + ["t0", "t90", "t180", "t270", "bp", "bn"]
 TAP_COLUMNS = ["t0", "t90", "t180", "t270", "fc_ghz"]
+TRIM_COLUMNS = TAP_COLUMNS + ["vdd", "code4", "code3", "code2", "code1", "code0"]
 DETECTOR_COLUMNS = TAP_COLUMNS + ["detector_p", "detector_n"]
 DETECTOR_CODES = (12, 20)
 DETECTOR_AVERAGE_S = 10e-9
+THRESHOLD_COLUMNS = ["clk", "cmp", "detector_p", "detector_n"]
+THRESHOLD_START_S = 100e-9
+THRESHOLD_SAMPLE_S = 0.2e-9
 
 
 def bench_figures(bench, folder):
     if bench == "trim":
-        skews = []
-        for code in range(32):
-            table = read_table(os.path.join(folder, f"trim{code}.dat"), TAP_COLUMNS)
-            fc = table_constant(table, "fc_ghz") * 1e9
-            stop = table["time"][-1]
-            skews.append(tap_skew(table, fc, stop - 4e-9, stop))
-        return trim_figures(skews)
+        table = read_table(os.path.join(folder, "trim.dat"), TRIM_COLUMNS)
+        fc = table_constant(table, "fc_ghz") * 1e9
+        vdd = table_constant(table, "vdd")
+        return trim_figures(code_skews(table, fc, vdd))
 
     if bench == "detector":
         points = []
@@ -322,9 +454,16 @@ def bench_figures(bench, folder):
             tail = time >= stop - DETECTOR_AVERAGE_S
             output = float(np.mean(table["detector_p"][tail] - table["detector_n"][tail]))
             points.append((skew, output))
-        return detector_figures(points)
+        figures = detector_figures(points)
+        table = read_table(os.path.join(folder, "threshold.dat"), THRESHOLD_COLUMNS)
+        threshold = comparator_threshold(table["time"], table["detector_p"] - table["detector_n"],
+                                         table["clk"], table["cmp"], THRESHOLD_START_S)
+        figures["threshold_mv"] = threshold * 1e3
+        figures["threshold_deg"] = figures["null_signed_deg"] + threshold * 1e3 / figures["gain_mv_per_deg"]
+        return figures
 
-    table = read_table(os.path.join(folder, f"{bench}.dat"), WAKE_COLUMNS)
+    columns = WAKE_COLUMNS if bench == "wake" else OPENLOOP_COLUMNS
+    table = read_table(os.path.join(folder, f"{bench}.dat"), columns)
     fc = table_constant(table, "fc_ghz") * 1e9
     vdd = table_constant(table, "vdd")
     if bench != "wake":

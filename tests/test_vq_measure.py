@@ -13,7 +13,7 @@ VDD = 1.8
 
 
 def carrier(time, amplitude, phase_deg, fc=FC, offset=0.3):
-    return offset + amplitude * np.cos(2 * math.pi * fc * time + math.radians(phase_deg))
+    return offset + amplitude * np.cos(2 * math.pi * fc * time + np.radians(phase_deg))
 
 
 def uneven_time(stop, step=10e-12, seed=1):
@@ -174,6 +174,61 @@ def test_trim_step_finds_largest_both_orders():
 def test_trim_needs_32_codes():
     with pytest.raises(vm.MeasureError):
         vm.trim_figures([0.0] * 31)
+
+
+def write_trim(path, skew_of_code, lead=12e-9, dwell=8e-9, unsettled_deg=3.0, codes=range(32),
+               glitch=True):
+    """Trim record: the taps carry the code's skew only after the first 2 ns of its dwell."""
+    codes = list(codes)
+    stop = lead + (len(codes) - 1) * dwell
+    time = uneven_time(stop)
+    starts = [0.0] + [lead + k * dwell for k in range(len(codes) - 1)]
+    index = np.searchsorted(starts, time, side="right") - 1
+    code = np.array(codes)[index]
+    since = time - np.array(starts)[index]
+    skew = np.array([skew_of_code(value) for value in codes])[index]
+    skew = np.where(since < 2e-9, skew + unsettled_deg, skew)
+    if glitch:
+        # 15 to 16 passes through 31 for 0.3 ns, as unequal bit delays do
+        at = lead + 15 * dwell
+        code = np.where((codes == list(range(32))) & (time >= at) & (time < at + 0.3e-9), 31, code)
+    taps = [carrier(time, 0.3, 0.0), carrier(time, 0.3, 90.0 + skew),
+            carrier(time, 0.3, 180.0), carrier(time, 0.3, 270.0 + skew)]
+    bits = [((code >> bit) & 1) * VDD for bit in range(4, -1, -1)]
+    columns = taps + [np.full_like(time, FC / 1e9), np.full_like(time, VDD)] + bits
+    np.savetxt(path, np.column_stack([x for column in columns for x in (time, column)]))
+
+
+def test_trim_record_reads_each_code(tmp_path):
+    write_trim(tmp_path / "trim.dat", lambda code: 0.6 * (code - 16) + (0.4 if code == 25 else 0.0))
+    figures = vm.bench_figures("trim", str(tmp_path))
+    assert figures["authority_high_deg"] == pytest.approx(9.0, abs=0.02)
+    assert figures["authority_low_deg"] == pytest.approx(-9.6, abs=0.02)
+    assert figures["authority_deg"] == pytest.approx(9.0, abs=0.02)
+    assert figures["step_max_deg"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_trim_record_in_falling_order(tmp_path):
+    write_trim(tmp_path / "trim.dat", lambda code: 0.6 * (code - 16) + (0.4 if code == 25 else 0.0),
+               codes=range(31, -1, -1))
+    figures = vm.bench_figures("trim", str(tmp_path))
+    assert figures["authority_high_deg"] == pytest.approx(9.0, abs=0.02)
+    assert figures["step_max_deg"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_trim_record_with_a_missing_code_fails(tmp_path):
+    write_trim(tmp_path / "trim.dat", lambda code: 0.5 * code, codes=[c for c in range(32) if c != 7],
+               glitch=False)
+    assert vm.main(["trim", "--dir", str(tmp_path)]) == 1
+
+
+def test_trim_record_with_short_dwell_fails(tmp_path):
+    write_trim(tmp_path / "trim.dat", lambda code: 0.5 * code, dwell=5e-9)
+    assert vm.main(["trim", "--dir", str(tmp_path)]) == 1
+
+
+def test_missing_trim_record_fails(tmp_path):
+    assert vm.main(["trim", "--dir", str(tmp_path)]) == 1
 
 
 # whole wake record
