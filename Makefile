@@ -11,7 +11,7 @@ rtl: build/vq_cal build/vq_cal_synth.v
 
 # drawn blocks, from their klayout.db scripts
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := vq_selector
+LAYOUT_CELLS := vq_selector vq_polyphase
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 

@@ -3,10 +3,10 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-    "met4_label": (71, 5), "boundary": (235, 4),
+    "met4_label": (71, 5), "met5_label": (72, 5), "boundary": (235, 4),
 }
 
 # via stacks: cut size, cut spacing, enclosure below, enclosure above (the larger one on two sides)
@@ -15,10 +15,11 @@ CUTS = {
     "via": (0.15, 0.17, "met1", 0.085, "met2", 0.085),
     "via2": (0.2, 0.2, "met2", 0.085, "met3", 0.065),
     "via3": (0.2, 0.2, "met3", 0.09, "met4", 0.065),
+    "via4": (0.8, 0.8, "met4", 0.19, "met5", 0.31),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
-CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "poly": 0.15}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6, "poly": 0.15}
 
 
 class Rect:
@@ -368,7 +369,7 @@ def interdigitated(canvas, kind, x, y, w, l, strips, gates, gap=0.3):
             continue
         x1 = x + sd + fingers[0] * pitch
         x2 = x + sd + fingers[-1] * pitch + l
-        bar = canvas.rect("poly", x1 - 0.65, bar_y, x2, bar_y + 0.33)
+        bar = canvas.rect("poly", x1 - 1.0, bar_y, x2, bar_y + 0.33)
         contact = canvas.rect("licon", bar.x1 + 0.08, bar.cy - 0.085, bar.x1 + 0.25, bar.cy + 0.085)
         canvas.box("npc", contact.grown(0.1))
         pad = Rect(contact.x1, contact.y1 - 0.08, contact.x2, contact.y2 + 0.08)
