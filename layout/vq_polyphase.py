@@ -49,7 +49,7 @@ LOAD_Y = -73.0
 PAIR_Y = -88.0
 PAIR_X = {"ac": -12.0, "bd": 4.67}
 PAIR_W = 5.0
-PAIR_FINGERS = 16
+TAP_STUB = 5.0
 TAIL_Y = -100.0
 TAIL_X = -31.75
 TAIL_FINGERS = 80
@@ -200,14 +200,13 @@ def horizontal_resistor(canvas, x, y, w, l):
 
 
 def pair(canvas, x):
-    """Two amplifiers interdigitated around their common source, ACCA ACCA ..."""
-    gates = ["top" if k % 4 in (0, 3) else "bottom" for k in range(PAIR_FINGERS)]
-    strips = []
-    for k in range(PAIR_FINGERS + 1):
-        if k % 2:
-            strips.append("mid")
-        else:
-            strips.append("up" if k % 4 == 0 else "down")
+    """Two amplifiers interdigitated around their common source, finger pairs AC AC CA CA."""
+    order = "ACACCACA"
+    gates = []
+    strips = ["mid"]
+    for device in order:
+        gates += ["top" if device == "A" else "bottom"] * 2
+        strips += ["up" if device == "A" else "down", "mid"]
     return interdigitated(canvas, "n", x, PAIR_Y, PAIR_W, 0.15, strips, gates)
 
 
@@ -254,7 +253,9 @@ def amplifiers(canvas):
         landing(canvas, x, bus.cy, "met1", "met2")
         landing(canvas, pad.cx, pad.cy, "met1", "met2")
         if bus_name == "up":
-            canvas.wire("met2", [(x, bus.cy), (x, LOAD_Y - 3.0), (pad.cx, LOAD_Y - 3.0), (pad.cx, pad.cy)], 0.3)
+            # the stub toward the middle matches the longer route of the lower bus
+            canvas.wire("met2", [(x - side * TAP_STUB, LOAD_Y - 3.0), (x, LOAD_Y - 3.0), (x, bus.cy)], 0.8)
+            canvas.wire("met2", [(x, LOAD_Y - 3.0), (pad.cx, LOAD_Y - 3.0), (pad.cx, pad.cy)], 0.3)
         else:
             canvas.wire("met2", [(x, bus.cy), (pad.cx, bus.cy), (pad.cx, pad.cy)], 0.3)
         canvas.label("met2", tap_name, pad.cx, LOAD_Y - 3.0 if bus_name == "up" else pad.cy - 3.0)
@@ -290,7 +291,7 @@ def gate_lines(canvas, plates, pairs):
             landing(canvas, drop, pad.cy, "met1", "met3")
         else:
             # the lower bar's pad sits under the upper one's, so its drop steps aside on met2
-            drop = pad.cx - 1.5
+            drop = pad.cx - 2.0
             landing(canvas, pad.cx, pad.cy, "met1", "met2")
             canvas.rect("met2", drop - 0.15, pad.cy - 0.15, pad.cx, pad.cy + 0.15)
             landing(canvas, drop, pad.cy, "met2", "met3")
