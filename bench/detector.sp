@@ -59,19 +59,25 @@ rprobe_n probe_n xcore.xdet.mid_n {rprobe}
 * codes 12 and 20 bracket mid-scale
 .control
 run
-meas tran out12 avg v(xcore.xdet.lp_p,xcore.xdet.lp_n) from=150n to=160n
+meas tran out12_p avg v(xcore.xdet.lp_p) from=150n to=160n
+meas tran out12_n avg v(xcore.xdet.lp_n) from=150n to=160n
+let out12 = out12_p - out12_n
+* a vector stays in its own plot after reset, so the first output is kept in a variable
+set output12 = "$&out12"
 wrdata detector12.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 alterparam b4 = 1
 alterparam b3 = 0
 alterparam b2 = 1
 reset
 run
-meas tran out20 avg v(xcore.xdet.lp_p,xcore.xdet.lp_n) from=150n to=160n
+meas tran out20_p avg v(xcore.xdet.lp_p) from=150n to=160n
+meas tran out20_n avg v(xcore.xdet.lp_n) from=150n to=160n
+let out20 = out20_p - out20_n
 wrdata detector20.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 
 * threshold at code 16, clocked, the probe cancelling the expected output and ramping 12 mV
-* across it in 12 decisions (about 3 percent of the probe reaches the low-pass)
-let probe_centre = -0.5 * (out12 + out20) / 0.03
+* across it in 12 decisions (about 3.6 percent of the probe reaches the low-pass)
+let probe_centre = -0.5 * ($output12 + out20) / 0.03
 let probe_first = probe_centre - 0.2
 let probe_last = probe_centre + 0.2
 alterparam b2 = 0

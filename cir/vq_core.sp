@@ -8,22 +8,14 @@ xsel vdd vss nbias vsel t0 t90 t180 t270 i_data q_data done cal_error en pd rf_o
 xdet vdd vss nbias vsel on t0 t90 t180 t270 clk cmp_en cmp vq_detector
 xdac vdd vss on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac replica_width=3.8
 
-* estimated wire loads, 0.2 fF/um on metal 3 to 4 over substrate
-cw_bp bp vss 25f
-cw_bn bn vss 25f
-cw_t0 t0 vss 30f
-cw_t90 t90 vss 30f
-cw_t180 t180 vss 30f
-cw_t270 t270 vss 30f
-cw_vtrim_i vtrim_i vss 15f
-cw_vtrim_q vtrim_q vss 15f
+* estimated wire loads between blocks, 0.2 fF/um on metal 3 to 4 over substrate
+* the drawn polyphase and selector bring their own wiring from extraction
 cw_vcm vcm vss 10f
 cw_nbias nbias vss 40f
 cw_vsel vsel vss 20f
 cw_on on vss 30f
 cw_onb onb vss 30f
 cw_rf_in rf_in vss 20f
-cw_rf_out rf_out vss 40f
 cw_clk clk vss 10f
 cw_cmp cmp vss 5f
 .ends

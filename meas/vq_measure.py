@@ -394,7 +394,8 @@ def comparator_threshold(time, difference, clock, decision, start):
     """Input at which the clocked comparator turns from low to high decisions (V).
 
     Each rising clock edge after start samples the input just before the edge, and
-    its decision is the latched output just before the next edge.
+    its decision is the latched output just before the next edge. The input may
+    ramp either way.
     """
     if np.ptp(clock) < 0.1:
         raise MeasureError("the comparator clock does not toggle")
@@ -413,7 +414,20 @@ def comparator_threshold(time, difference, clock, decision, start):
     highs = np.interp(np.array(edges[1:]) - THRESHOLD_SAMPLE_S, time, decision) > level
     if highs.all() or not highs.any():
         raise MeasureError("every decision is the same, so the threshold lies outside the ramp")
+    if np.mean(inputs[highs]) <= np.mean(inputs[~highs]):
+        raise MeasureError("the decisions fall as the input rises, so the comparator is crossed")
     return 0.5 * (np.max(inputs[~highs]) + np.min(inputs[highs]))
+
+
+def settle_skew(null_deg, gain_mv_per_deg, threshold_mv):
+    """I/Q skew at which the search settles (deg).
+
+    A high decision raises the code, which lowers the skew, so the search stops
+    where the detector output meets the comparator threshold.
+    """
+    if gain_mv_per_deg <= 0:
+        raise MeasureError("the detector output falls with the skew, so the search runs away")
+    return null_deg + threshold_mv / gain_mv_per_deg
 
 
 def table_constant(table, name):
@@ -459,7 +473,8 @@ def bench_figures(bench, folder):
         threshold = comparator_threshold(table["time"], table["detector_p"] - table["detector_n"],
                                          table["clk"], table["cmp"], THRESHOLD_START_S)
         figures["threshold_mv"] = threshold * 1e3
-        figures["threshold_deg"] = figures["null_signed_deg"] + threshold * 1e3 / figures["gain_mv_per_deg"]
+        figures["threshold_deg"] = settle_skew(figures["null_signed_deg"], figures["gain_mv_per_deg"],
+                                               figures["threshold_mv"])
         return figures
 
     columns = WAKE_COLUMNS if bench == "wake" else OPENLOOP_COLUMNS

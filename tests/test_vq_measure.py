@@ -347,3 +347,101 @@ def test_detector_wrong_sign_reads_negative_gain():
 def test_detector_without_skew_change_fails():
     with pytest.raises(vm.MeasureError):
         vm.detector_figures([(1.0, 0.01), (1.05, 0.02)])
+
+
+# comparator threshold in the loop
+
+def clocked_comparator(threshold, first=-5.5e-3, step=1e-3, decisions=12, polarity=1, kick=3e-3):
+    """Clock, input and latched decision of a comparator under a stepped ramp.
+
+    The input moves between edges and dips after each edge, as the kickback does.
+    """
+    period = 40e-9
+    edges = 20e-9 + period * np.arange(decisions + 3)
+    time = uneven_time(edges[-1] + 10e-9, step=0.1e-9)
+    phase = np.mod(time - edges[0], period)
+    clock = np.where((time >= edges[0]) & (phase < period / 2), VDD, 0.0)
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, None)
+    level = first + step * np.clip(index - 2, 0, decisions - 1)
+    since = time - edges[index]
+    difference = level - kick * np.exp(-since / 8e-9) * (time > edges[0])
+    sampled = first + step * np.clip(np.arange(len(edges)) - 3, 0, decisions - 1)
+    high = polarity * (sampled - threshold) > 0
+    latched = np.searchsorted(edges + 1e-9, time, side="right") - 1
+    decided = np.where(latched >= 0, high[np.clip(latched, 0, None)], False)
+    return time, difference, clock, decided * VDD
+
+
+def test_threshold_reads_two_millivolts():
+    time, difference, clock, decision = clocked_comparator(2e-3)
+    threshold = vm.comparator_threshold(time, difference, clock, decision, 95e-9)
+    assert threshold == pytest.approx(2e-3, abs=0.1e-3)
+
+
+def test_threshold_reads_negative_threshold():
+    time, difference, clock, decision = clocked_comparator(-3e-3)
+    threshold = vm.comparator_threshold(time, difference, clock, decision, 95e-9)
+    assert threshold == pytest.approx(-3e-3, abs=0.1e-3)
+
+
+def test_threshold_with_falling_ramp():
+    time, difference, clock, decision = clocked_comparator(2e-3, first=5.5e-3, step=-1e-3)
+    threshold = vm.comparator_threshold(time, difference, clock, decision, 95e-9)
+    assert threshold == pytest.approx(2e-3, abs=0.1e-3)
+
+
+def test_threshold_with_crossed_decisions_fails():
+    time, difference, clock, decision = clocked_comparator(2e-3, polarity=-1)
+    with pytest.raises(vm.MeasureError):
+        vm.comparator_threshold(time, difference, clock, decision, 95e-9)
+
+
+def test_threshold_without_clock_fails():
+    time, difference, clock, decision = clocked_comparator(2e-3)
+    with pytest.raises(vm.MeasureError):
+        vm.comparator_threshold(time, difference, np.zeros_like(clock), decision, 95e-9)
+
+
+def test_threshold_outside_ramp_fails():
+    time, difference, clock, decision = clocked_comparator(20e-3)
+    with pytest.raises(vm.MeasureError):
+        vm.comparator_threshold(time, difference, clock, decision, 95e-9)
+
+
+def test_settle_skew_follows_threshold_sign():
+    assert vm.settle_skew(-0.5, 4.0, 3.0) == pytest.approx(0.25)
+    assert vm.settle_skew(-0.5, 4.0, -3.0) == pytest.approx(-1.25)
+
+
+def test_settle_skew_with_negative_gain_fails():
+    with pytest.raises(vm.MeasureError):
+        vm.settle_skew(0.2, -4.0, 1.0)
+
+
+def write_detector(folder, points=((4.0, 18e-3), (-2.0, -6e-3)), threshold=3e-3):
+    time = uneven_time(20e-9)
+    for code, (skew, output) in zip(vm.DETECTOR_CODES, points):
+        taps = [carrier(time, 0.3, 0.0), carrier(time, 0.3, 90.0 + skew),
+                carrier(time, 0.3, 180.0), carrier(time, 0.3, 270.0 + skew)]
+        columns = taps + [np.full_like(time, FC / 1e9), np.full_like(time, 0.4 + output / 2),
+                          np.full_like(time, 0.4 - output / 2)]
+        np.savetxt(folder / f"detector{code}.dat",
+                   np.column_stack([x for column in columns for x in (time, column)]))
+    time, difference, clock, decision = clocked_comparator(threshold)
+    columns = [clock, decision, 0.4 + difference / 2, 0.4 - difference / 2]
+    np.savetxt(folder / "threshold.dat", np.column_stack([x for column in columns for x in (time, column)]))
+
+
+def test_detector_record_gives_settle_skew(tmp_path):
+    write_detector(tmp_path)
+    figures = vm.bench_figures("detector", str(tmp_path))
+    assert figures["gain_mv_per_deg"] == pytest.approx(4.0, abs=0.01)
+    assert figures["null_signed_deg"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["threshold_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["threshold_deg"] == pytest.approx(0.25, abs=0.03)
+
+
+def test_detector_record_without_threshold_run_fails(tmp_path):
+    write_detector(tmp_path)
+    (tmp_path / "threshold.dat").unlink()
+    assert vm.main(["detector", "--dir", str(tmp_path)]) == 1
