@@ -445,3 +445,84 @@ def test_detector_record_without_threshold_run_fails(tmp_path):
     write_detector(tmp_path)
     (tmp_path / "threshold.dat").unlink()
     assert vm.main(["detector", "--dir", str(tmp_path)]) == 1
+
+# opposite separations, common mode and balun balance
+
+def phasor(amplitude, phase_deg):
+    return amplitude * complex(math.cos(math.radians(phase_deg)), math.sin(math.radians(phase_deg)))
+
+
+def test_separation_reads_two_degrees_on_one_pair():
+    phasors = [phasor(1, 0), phasor(1, 90), phasor(1, 182), phasor(1, 270)]
+    first, second = vm.opposite_separations(phasors)
+    assert first == pytest.approx(2.0, abs=1e-9)
+    assert second == pytest.approx(0.0, abs=1e-9)
+
+
+def test_separation_sign_follows_the_lagging_opposite():
+    lead = vm.opposite_separations([phasor(1, 0), phasor(1, 93), phasor(1, 180), phasor(1, 270)])
+    lag = vm.opposite_separations([phasor(1, 0), phasor(1, 90), phasor(1, 180), phasor(1, 273)])
+    assert lead[1] == pytest.approx(-3.0, abs=1e-9)
+    assert lag[1] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_separation_wraps_across_180():
+    phasors = [phasor(1, 179), phasor(1, -91), phasor(1, -1.5), phasor(1, 89)]
+    assert vm.opposite_separations(phasors) == pytest.approx([-0.5, 0.0], abs=1e-9)
+
+
+def test_separation_needs_four_nonzero_phasors():
+    with pytest.raises(vm.MeasureError):
+        vm.opposite_separations([phasor(1, 0), phasor(1, 90), phasor(1, 180)])
+    with pytest.raises(vm.MeasureError):
+        vm.opposite_separations([phasor(1, 0), phasor(1, 90), 0j, phasor(1, 270)])
+
+
+def test_common_mode_of_three_percent():
+    shared = phasor(0.03, 40)
+    phasors = [phasor(1, phase) + shared for phase in (0, 90, 180, 270)]
+    assert vm.common_mode_share(phasors) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_common_mode_ignores_quadrature_skew():
+    phasors = [phasor(1, 0), phasor(1, 95), phasor(1, 180), phasor(1, 275)]
+    assert vm.common_mode_share(phasors) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_common_mode_of_one_uneven_pair_in_both_orders():
+    # one opposite pair 10 % apart leaves 5 % of the pair's mean amplitude, a quarter over four
+    high = [phasor(1.1, 0), phasor(1, 90), phasor(1, 180), phasor(1, 270)]
+    low = [phasor(1, 0), phasor(1, 90), phasor(1.1, 180), phasor(1, 270)]
+    for phasors in (high, low):
+        assert vm.common_mode_share(phasors) == pytest.approx(0.025 / 1.025, rel=1e-6)
+
+
+def test_common_mode_needs_amplitude():
+    with pytest.raises(vm.MeasureError):
+        vm.common_mode_share([0j, 0j, 0j, 0j])
+    with pytest.raises(vm.MeasureError):
+        vm.common_mode_share([phasor(1, 0), phasor(1, 90)])
+
+
+def test_balance_reads_ratio_and_phase():
+    ratio_db, phase_deg = vm.balance(phasor(0.3, 10), phasor(0.3 * 10 ** (0.5 / 20), 191))
+    assert ratio_db == pytest.approx(0.5, abs=1e-9)
+    assert phase_deg == pytest.approx(1.0, abs=1e-9)
+
+
+def test_balance_both_orders():
+    high, low = phasor(0.4, 0), phasor(0.2, 180)
+    assert vm.balance(high, low)[0] == pytest.approx(-6.02, abs=0.01)
+    assert vm.balance(low, high)[0] == pytest.approx(6.02, abs=0.01)
+
+
+def test_balance_in_phase_outputs_read_180_off():
+    _, phase_deg = vm.balance(phasor(0.3, 0), phasor(0.3, 0))
+    assert abs(phase_deg) == pytest.approx(180.0, abs=1e-9)
+
+
+def test_balance_needs_both_outputs():
+    with pytest.raises(vm.MeasureError):
+        vm.balance(phasor(0.3, 0), 0j)
+    with pytest.raises(vm.MeasureError):
+        vm.balance(0j, phasor(0.3, 0))
