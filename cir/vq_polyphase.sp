@@ -48,10 +48,10 @@ xma t0 gate_a tail_ac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd
 xmc t180 gate_c tail_ac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb t90 gate_b tail_bd vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmd t270 gate_d tail_bd vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xta tail_ac nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mA
-xtb tail_bd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mA
-xla vdd t0 vss sky130_fd_pr__res_high_po w=5.73 l=8 ; 514 ohm, about 1.5 times the reactance of the tap load
-xlb vdd t90 vss sky130_fd_pr__res_high_po w=5.73 l=8
-xlc vdd t180 vss sky130_fd_pr__res_high_po w=5.73 l=8
-xld vdd t270 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xta tail_ac nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=60 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 3 mA
+xtb tail_bd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=60 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 3 mA
+xla vdd t0 vss sky130_fd_pr__res_high_po w=5.73 l=5.33 ; 343 ohm, the selected tap's load through the selector pulls a higher one down
+xlb vdd t90 vss sky130_fd_pr__res_high_po w=5.73 l=5.33
+xlc vdd t180 vss sky130_fd_pr__res_high_po w=5.73 l=5.33
+xld vdd t270 vss sky130_fd_pr__res_high_po w=5.73 l=5.33
 .ends

@@ -42,18 +42,19 @@ GATE_B_TOP = 56.0
 GATE_B_X = -62.0
 MEANDER_PITCH = 2.5
 MEANDER_WIDTH = 1.0
-MEANDERS = {"a": (3, 46.0), "c": (5, 40.0), "c_right": (4, 34.0), "d": (5, 28.0), "d_left": (5, -14.0)}
+MEANDERS = {"a": (3, 46.0), "c": (5, 40.0), "c_right": (4, 34.0), "d": (5, 29.5), "d_left": (5, -14.0)}
 
 # amplifier block below the ring
 LOAD_Y = -73.0
+LOAD_LENGTH = 5.33
 PAIR_Y = -88.0
 PAIR_X = {"ac": -12.0, "bd": 4.67}
 PAIR_W = 5.0
 TAP_STUB = 5.0
 TAIL_Y = -100.0
-TAIL_X = -31.75
-TAIL_FINGERS = 80
-STRAP_X = 34.0
+TAIL_X = -47.545
+TAIL_FINGERS = 120
+STRAP_X = 49.5
 BIAS_Y = {"a": -106.0, "d": -108.5, "c": -111.0, "b": -113.5}
 BIAS_LENGTH = 70.0
 
@@ -228,7 +229,7 @@ def amplifiers(canvas):
     # tails: ac to the row's upper bus, bd to its middle bus
     # each drop lands on a drain strip of its own tail
     pitch = 0.5 + 0.29
-    for name, strip, bus in (("ac", 29, row["up"]), ("bd", 51, row["mid"])):
+    for name, strip, bus in (("ac", 49, row["up"]), ("bd", 71, row["mid"])):
         x = TAIL_X + strip * pitch + 0.145
         mid = pairs[name]["mid"]
         canvas.rect("met2", x - 0.15, bus.cy, x + 0.15, mid.cy)
@@ -238,8 +239,8 @@ def amplifiers(canvas):
     # loads from vdd to each tap
     loads = {}
     for tap_name, x in (("t180", -27.0), ("t0", -19.0), ("t90", 13.27), ("t270", 21.27)):
-        loads[tap_name] = res_high_po(canvas, x, LOAD_Y, 5.73, 8.0)
-    vdd = canvas.rect("met1", -27.0, LOAD_Y + 9.5, 50.5, LOAD_Y + 10.1)
+        loads[tap_name] = res_high_po(canvas, x, LOAD_Y, 5.73, LOAD_LENGTH)
+    vdd = canvas.rect("met1", -27.0, LOAD_Y + LOAD_LENGTH + 1.5, 50.5, LOAD_Y + LOAD_LENGTH + 2.1)
     for bottom, top in loads.values():
         canvas.rect("met1", top.cx - 0.5, top.cy, top.cx + 0.5, vdd.y2)
     canvas.label("met1", "vdd", -20.0, vdd.cy)
@@ -335,7 +336,7 @@ def meander(canvas, start, lines, length, step):
     canvas.wire("met3", points, MEANDER_WIDTH)
 
 
-def biasing(canvas, routes, ground):
+def biasing(canvas, routes, ground, vdd):
     """Gate bias: the four 66 kohm resistors, the replica string and its decoupling capacitor."""
     pads = {name: horizontal_resistor(canvas, -BIAS_LENGTH / 2, y - 0.175, 0.35, BIAS_LENGTH)
             for name, y in BIAS_Y.items()}
@@ -365,9 +366,9 @@ def biasing(canvas, routes, ground):
     switch = mos(canvas, "n", 62.0, -146.0, 2.0, 0.15, 1)
 
     # vdd down from the load bus on met2
-    landing(canvas, 50.2, LOAD_Y + 9.8, "met1", "met2")
+    landing(canvas, 50.2, vdd.cy, "met1", "met2")
     landing(canvas, 50.175, top_resistor[1].cy, "met1", "met2")
-    canvas.rect("met2", 49.9, top_resistor[1].cy, 50.5, LOAD_Y + 9.8)
+    canvas.rect("met2", 49.9, top_resistor[1].cy, 50.5, vdd.cy)
 
     # gate_bias: resistor foot, diode gate and drain, the join line, the capacitor
     drain = diode["drain"]
@@ -414,7 +415,7 @@ def main(path, cell="vq_polyphase"):
     meander(canvas, (-47.0, -25.0), *MEANDERS["c_right"], (MEANDER_PITCH, 0.0))
     meander(canvas, (13.0, -50.0), *MEANDERS["d"], (0.0, -MEANDER_PITCH))
     meander(canvas, (13.0, -50.0), *MEANDERS["d_left"], (0.0, -MEANDER_PITCH))
-    biasing(canvas, routes, ground)
+    biasing(canvas, routes, ground, vdd)
     canvas.write(path)
 
 
