@@ -41,7 +41,7 @@ xshunt_q1 vcm vtrim_q vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 rvsel vsel 0 1g
 
 .control
-save v(en) v(vdd) v(xdac.degeneration) v(xdac.kick) v(vtrim_i) v(vtrim_q) v(nbias) v(vsel) v(on)
+save v(en) v(vdd) v(xdac.degeneration) v(vtrim_i) v(vtrim_q) v(nbias) v(vsel) v(on)
 tran 0.1n 1.2u
 meas tran supply find v(vdd) at=10n
 let half = supply/2

@@ -10,7 +10,9 @@ vq_core trim sweep, the code stepped through 0 to 31 in one transient
 .include $ROOT/bench/lib/vq_logic_drive.sp
 
 .param fc=2.44e9
-.param lead=12n dwell=8n edge=100p
+* the lead is 40 ns because the tap skew rings for about 30 ns after the carrier starts
+* the run ends 0.5 ns after the last dwell, so code 31 settles behind the slow corner's buffer delay and the wrap to code 0 stays shorter than a glitch
+.param lead=40n dwell=8n edge=100p
 
 vsupply vdd 0 {vdd}
 vfc fc_ghz 0 {fc/1e9}
@@ -46,7 +48,7 @@ rload rf_out 0 50
 
 .save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(vdd)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 20p {lead+31*dwell} 0 {1/(25*fc)}
+.tran 20p {lead+31*dwell+0.5n} 0 {1/(25*fc)}
 
 .control
 run

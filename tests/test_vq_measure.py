@@ -231,6 +231,26 @@ def test_missing_trim_record_fails(tmp_path):
     assert vm.main(["trim", "--dir", str(tmp_path)]) == 1
 
 
+def test_garbled_trim_record_fails(tmp_path):
+    (tmp_path / "trim.dat").write_text("0 1 2\nnot numbers here\n")
+    assert vm.main(["trim", "--dir", str(tmp_path)]) == 1
+
+
+def test_trim_record_with_a_repeated_code_fails(tmp_path):
+    codes = list(range(16)) + [3] + list(range(16, 32))
+    write_trim(tmp_path / "trim.dat", lambda code: 0.5 * code, codes=codes, glitch=False)
+    assert vm.main(["trim", "--dir", str(tmp_path)]) == 1
+
+
+def test_trim_step_sign_does_not_matter():
+    rising = [0.5 * code for code in range(32)]
+    falling = [-value for value in rising]
+    assert vm.trim_figures(rising)["step_max_deg"] == pytest.approx(0.5)
+    assert vm.trim_figures(falling)["step_max_deg"] == pytest.approx(0.5)
+    assert vm.trim_figures(rising)["authority_high_deg"] == pytest.approx(7.5)
+    assert vm.trim_figures(falling)["authority_high_deg"] == pytest.approx(-7.5)
+
+
 # whole wake record
 
 def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 180, 270),
