@@ -9,7 +9,8 @@ vq_polyphase alone, trim sweep fed by the balun and loaded by the selector and t
 .include $ROOT/bench/lib/vq_logic_drive.sp
 
 .param fc=2.44e9
-.param lead=12n dwell=8n edge=100p
+* the lead covers the tap skew's ringing after the carrier starts, and the run ends 0.5 ns after the last dwell
+.param lead=40n dwell=8n edge=100p
 
 vsupply vdd 0 {vdd}
 vfc fc_ghz 0 {fc/1e9}
@@ -36,7 +37,7 @@ rload rf_out 0 50
 
 .save v(t0) v(t90) v(t180) v(t270) v(fc_ghz) v(vdd)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 20p {lead+31*dwell} 0 {1/(25*fc)}
+.tran 20p {lead+31*dwell+0.5n} 0 {1/(25*fc)}
 
 .control
 run
