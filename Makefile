@@ -68,7 +68,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_high_supply ss_hot_rc_
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 
 # one bench at a time in its own run folder, so runs of different benches can go in parallel
-build/crossings/%.log: rtl
+build/crossings/%.log: rtl layout
 	mkdir -p build/crossings
 	rm -f $@.partial
 	for corner in $(CROSSINGS); do \

@@ -1,6 +1,33 @@
 # Bias, trim DAC and selector: design notes
 
-## Results
+## Trim DAC
+
+The DAC is one string of 32 res_high_po units (w=3 l=4) fed from the constant-gm reference and standing on three replicas of the trim shunt, so code 0 sits at the shunts' own threshold above vcm. Tap k reaches vtrim_i and tap 32-k reaches vtrim_q through two binary trees of low-threshold PMOS switches (w=2 l=0.35), whose only load is the shunt gates, so no DC current flows through a switch. The reference is a 4 : 16 pair of separate w=8 l=0.5 units with four degeneration units, mirrored by separate w=14 l=1.8 PMOS units into a feed of 12 units, three times the reference current, so every ratio is built from separate instances. A start-up device, enabled by `on`, pulls the PMOS gate to ground while the sensed reference current is low and draws nothing in power-down. About 1 pF of MIM on taps 16 and 32 holds the string against the switches' charge when the code changes. `cir/vq_dac.sp` is written by `scripts/gen_dac_trees.py`, and a test checks that the two agree.
+
+Figures from `signoff sim signoff/modulator.toml BENCH --corner C`, with CI's three mismatch samples, the DAC and the balun as schematic and the polyphase and selector extracted:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trim authority, smaller side, deg (trim) | 9.67 to 10.29 | 8.70 to 9.14 | 10.53 to 11.91 | 9.87 to 10.50 |
+| largest trim step, deg (trim) | 0.73 to 0.76 | 0.67 to 0.70 | 0.81 to 0.89 | 0.81 to 0.84 |
+| reference settling from en, ns (startup, schematic) | 215 to 229 | 227 to 237 | 267 to 292 | 208 to 226 |
+| power-down current at 105 C, uA (pd, schematic) | | | | 4.28 |
+
+The 3-sigma spread of the step dV, reference and string feed together, came from 30 separate instances of the reference and string alone in one scratch deck (seed 1, vcm held at the core's level): 5.1 % at tt (dV 12.3 mV) and 8.2 % at ss_cold (dV 9.7 mV), which is just over the 8 % budget. Larger PMOS mirror units would bring it under, at the cost of a slower start-up, which is already at 292 ns at ss_cold.
+
+The trim bench steps the code from 0 to 31 in one transient, 8 ns a code after a 40 ns lead, and reads the tap skew over the last 4 ns of each dwell.
+
+### Failed versions of the string DAC
+
+| Version | What failed | Cause | Fix |
+|---|---|---|---|
+| String at the reference current on one replica, standard PMOS trees, 12 ns lead | Largest step 1.00 to 1.02 degrees at tt and 1.16 to 1.31 at ss_cold | Codes had not settled within the 8 ns dwell: the switches' charge dragged the string down after every change and it recovered in about 5 ns, giving an odd and even step pattern. The start-up ringing of the tap skew added to the first codes | String at three times the current on three replicas (same voltage per code, a third of the impedance), hold capacitors on taps 16 and 32, 40 ns lead |
+| Standard PMOS trees of w=2 and w=4 at ss_cold | Low I codes moved only 3 to 5 mV per code within the dwell | Almost no overdrive for a PMOS passing about 1.0 V at 1.62 V and -40 C | Low-threshold PMOS |
+| Strong start-up device from pgate to ref_drain | The reference stuck near 3 uA at ss_cold | The device held the two nodes together, so the sense transistor never released it | Start-up device to ground |
+| Weak start-up device to ground | Settling 361 to 367 ns at tt | It took about 200 ns to pull the large pgate node down | Wider start-up device |
+| Trim bench run to the lead plus 32 dwells | Every sample failed with a code held twice | The code sources wrap round to 0 | Run ends 0.5 ns after the last dwell |
+
+## First circuit: bias, steered-unit DAC and selector
 
 Figures are from scratch decks run at each corner with the kit models, except the rows named after a bench. The trim DAC was run with vcm held at the polyphase level of each corner (0.49, 0.26, 0.24 and 0.74 V) and the replica at the shunt width of 3.8 um. The selector was driven by tap sources of 400 mV peak (350 mV at ss_hot) at 2.44 GHz through 500 ohm, with rf_out into 50 ohm.
 
@@ -18,7 +45,7 @@ Figures are from scratch decks run at each corner with the kit models, except th
 | output impedance at 2.44 GHz, ohm | 54 - j7 | 65 - j10 | 53 - j7 | 41 - j7 |
 | muted output, dBm | -96 | -86 | | -103 |
 
-## Failures on the way
+### Failures on the way
 
 | Version | What failed | Cause | Fix |
 |---|---|---|---|
@@ -39,7 +66,7 @@ Figures are from scratch decks run at each corner with the kit models, except th
 | follower sink isolated by 100 ohm | separation errors at rf_out 181.9 and 182.0 degrees at tt, the output 1 dB lower at ss_hot | sink at 0.21 V at ss_hot | not kept |
 | follower at 6 mA and 100 um | no change in the separation errors | the follower's own current swing is not the cause | not kept |
 
-## Open points
+### Open points of the first circuit
 
 The follower stage adds +1.6 degrees to the 0/180 separation and +0.4 degrees to the 90/270 separation at tt, measured between follower_gate and rf_out. Isolating the sink with a resistor removes most of it, while 50 % more follower and sink current does not, so the likely cause is the sink's 80 fingers, which put an estimated 0.15 pF of junction and overlap capacitance on the follower source. There is no headroom for the resistor's drop at 1.62 V. A fix needs a smaller sink or a follower source that sits higher.
 

@@ -46,7 +46,37 @@ At a flat 14 mV per code the authority is 8.4 degrees at ss_hot and the largest 
 | Pair tails at w=4 l=0.25 m=20, to halve the tail capacitance that lets common mode through the pairs | Each tail carried 1.33 mA instead of 2 mA, taps fell from 300 to 234 mV at tt and the output to -15.3 dBm. The tap common mode fell from 1.7 to 1.1 % of the signal, but its phase turned so that the 0/180 error grew from 1.0 to 1.4 degrees while 90/270 fell from 2.0 to 1.0 | An l=0.25 finger carries about 67 uA against 50 uA at l=0.5 | Not kept. The same try at m=30 would hold the current, but it only removes about a quarter of the tail capacitance |
 | Pair tails at 2 mA each | Output power -16.3 to -15.9 dBm at ss_hot in the openloop bench, against -15 dBm | The tap swing is set by the tail current, and at ss_hot the pair gates are small, so the selector saw 0.22 V taps | Tails at 3.5 mA each (m=70) gave -14.9 to -14.6 dBm at ss_hot, but the larger tail capacitance passed more common mode: the 0/180 and 90/270 separations grew from 182.4 to 183.7 degrees and the calibrated phase error at tt from 2.5 to 4.8 to 4.1 to 6.3 degrees over three mismatch samples. Not kept, so the output power at ss_hot stays open |
 
-## Open issues
+## Second circuit: balance, separations and output power
+
+The openloop bench prints, at every corner and mismatch sample, the balun's balance under the full carrier (bn against bp, amplitude ratio in dB and phase off 180 degrees), the 0/180 and 90/270 separations less 180 degrees and the common-mode share, at rf_out and at the taps. Figures from `signoff sim signoff/modulator.toml openloop --corner C` with CI's three samples, the polyphase and selector extracted:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| balun ratio, dB | 1.82 to 2.40 | -0.04 to 0.60 |
+| balun phase off 180, deg | -2.61 to -1.50 | 0.77 to 1.84 |
+| separation 0/180 at rf_out, deg | 2.82 to 3.35 | 0.73 to 1.72 |
+| separation 90/270 at rf_out, deg | 1.89 to 2.50 | 3.04 to 4.15 |
+| common-mode share at rf_out, % | 3.8 to 4.4 | 2.6 to 3.7 |
+| separation 0/180 at the taps, deg | 1.52 to 2.41 | 0.00 to 1.59 |
+| separation 90/270 at the taps, deg | 1.79 to 2.24 | -0.07 to 1.62 |
+| common-mode share at the taps, % | 2.1 to 2.8 | 0.4 to 1.9 |
+| output power, dBm | -15.37 to -14.53 | -18.12 to -17.83 |
+| active power, mW | 29.2 to 31.4 | 24.6 to 25.8 |
+
+Every figure misses its budget (0.3 dB and 1 degree for the balun, 0.5 degrees and 0.4 % at rf_out, -13 dBm at ss_hot).
+
+A selected tap is loaded by the selector's pass gate, the common node and the follower, and it falls by 2.6 to 4 dB against the three idle taps (openloop, ss_hot, sample 1, polyphase as schematic: about 280 mV idle against 175 to 207 mV selected). The selector's first notes saw the same drop (25 % at tt). This, not the tap level that the openloop bench prints, sets the output power.
+
+Extraction took about 2.3 dB of output power at tt against the schematic with estimated wire loads: about 1.3 dB in the polyphase, mostly the 57 fF on each amplifier gate line, which forms a divider with the 0.39 pF coupling capacitor, and about 1 dB in the selector.
+
+### Failed versions
+
+| Version | What failed | Cause | Fix |
+|---|---|---|---|
+| Balun with a 100 ohm termination to ground, common gate at w=20 and 2 mA, common source fed half the input through a capacitive divider, LVT followers (about 7 mA in all) | Balance within 0.36 dB and 1.1 degrees at tt, but the rf_out common-mode share rose to 4.4 to 8.8 % and the 90/270 separation to -5 to -7 degrees over the corners, and the output fell to -16.9 dBm at ss_hot | The taps' common mode comes mostly from second harmonics at bp and bn (7 to 13 %), which are common mode on both sides, not from the fundamental imbalance. At 1.62 V the follower level, the follower drop and the class-A drain swing do not fit together, so the ss_hot version clipped | Not kept. The first balun stays |
+| Pair tails at 2 mA with 514 ohm loads, after extraction | Output -15.9 to -15.0 dBm at tt and -18.8 to -18.3 at ss_hot | The selected tap's load through the selector pulls a high-impedance tap down | Tails at 3 mA with 343 ohm loads: +0.5 dB at both corners and 2.3 mW more. The tap separations grew by about 0.6 degrees at tt and fell at ss_hot, as the larger tail capacitance passes more common mode |
+
+## Open issues of the first circuit
 
 The taps fall short of 0.35 V at ss_hot and 0.4 V at tt. At -5 dBm the common-gate input carries about 4 mA of peak signal current against its 1.5 mA bias, so it cuts off on every cycle and its drain stops near 0.42 V peak while the common-source drain reaches 0.6 to 0.7 V. bp then carries about 0.25 V peak, the pair gates about 0.09 V at ss_hot, and the pairs switch only partly. Reaching the target needs about twice the common-gate current or about 3 mA per pair, and either one exceeds the 10 mA that both blocks may draw.
 
