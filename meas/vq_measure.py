@@ -207,12 +207,6 @@ def symbol_windows(time, i_data, q_data, threshold, start):
             for b, e in zip(begins, ends)]
 
 
-def first_symbol_end(table, vdd):
-    """End of the first symbol of a wake record, where the calibrated taps are read."""
-    windows = symbol_windows(table["time"], table["i_data"], table["q_data"], vdd / 2, 0.0)
-    return windows[0][2]
-
-
 def symbol_phasors(table, name, fc, windows):
     """Phasor of one column over each symbol's settled window."""
     return [carrier_phasor(table["time"], table[name], fc, begin + SETTLE_SKIP_S, end)
@@ -307,6 +301,31 @@ def tap_skew(table, fc, start, stop):
         _, phase = fit_carrier(table["time"], table[name], fc, start, stop)
         phases.append(phase)
     return iq_skew(phases)
+
+
+def idle_tap_skew(taps, table, fc, vdd):
+    """Calibrated I/Q skew at the taps, from taps that the selector leaves idle.
+
+    The selected tap carries the follower's load, which moves its phase, so t90 against t0 is
+    read while 180 is sent and t270 against t180 while 0 is sent. The first symbol is read over
+    its last FIRST_SYMBOL_WINDOW_S, the others over their settled part.
+    """
+    windows = symbol_windows(table["time"], table["i_data"], table["q_data"], vdd / 2, 0.0)
+    spans = {}
+    for index, (phase, begin, end) in enumerate(windows):
+        if phase in spans:
+            continue
+        start = end - FIRST_SYMBOL_WINDOW_S if index == 0 else begin + SETTLE_SKIP_S
+        spans[phase] = (start, end)
+    if 0 not in spans or 180 not in spans:
+        raise MeasureError("the record needs symbols 0 and 180 to read the idle taps")
+
+    def phase_of(name, span):
+        return fit_carrier(taps["time"], taps[name], fc, *span)[1]
+
+    lead_i = wrap_deg(phase_of("t90", spans[180]) - phase_of("t0", spans[180]))
+    lead_q = wrap_deg(phase_of("t270", spans[0]) - phase_of("t180", spans[0]))
+    return 0.5 * (lead_i + lead_q) - 90.0
 
 
 def code_windows(time, bits, threshold):
@@ -487,8 +506,7 @@ def bench_figures(bench, folder):
     figures = wake_figures(table, fc, vdd)
     if figures["done_seen"]:
         taps = read_table(os.path.join(folder, "wake_taps.dat"), TAP_COLUMNS)
-        stop = first_symbol_end(table, vdd)
-        figures["tap_skew_deg"] = tap_skew(taps, fc, stop - FIRST_SYMBOL_WINDOW_S, stop)
+        figures["tap_skew_deg"] = idle_tap_skew(taps, table, fc, vdd)
     return figures
 
 

@@ -254,7 +254,7 @@ def test_trim_step_sign_does_not_matter():
 # whole wake record
 
 def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 180, 270),
-               amplitudes=(0.1, 0.1, 0.1, 0.1), tap_skew_deg=1.5):
+               amplitudes=(0.1, 0.1, 0.1, 0.1), tap_skew_deg=1.5, selected_lag_deg=10.0):
     t_en = 20e-9
     first_end = done_at + 100e-9
     ends = [first_end, first_end + 60e-9, first_end + 120e-9, first_end + 180e-9]
@@ -280,15 +280,36 @@ def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 18
     data = np.column_stack([x for column in columns for x in (time, column)])
     np.savetxt(path, data)
 
-    # taps settle to their calibrated skew once done rises
+    # taps settle to their calibrated skew once done rises, and the selected tap lags by the load
+    symbol_at = np.full(time.shape, -1)
+    begin = 0.0
+    for symbol, end in zip(order, ends):
+        symbol_at[(time >= begin) & (time <= end)] = symbol
+        begin = end
     taps = []
     for nominal_phase, skewed in ((0.0, 0.0), (90.0, 1.0), (180.0, 0.0), (270.0, 1.0)):
-        final = carrier(time, 0.3, nominal_phase + skewed * tap_skew_deg)
+        loaded = np.where((symbol_at == nominal_phase) & (time > done_at), selected_lag_deg, 0.0)
+        final = carrier(time, 0.3, nominal_phase + skewed * tap_skew_deg - loaded)
         early = carrier(time, 0.3, nominal_phase + skewed * 8.0)
         taps.append(np.where(time > done_at, final, early))
     columns = taps + [np.full_like(time, FC / 1e9)]
     data = np.column_stack([x for column in columns for x in (time, column)])
     np.savetxt(os.path.join(os.path.dirname(path), "wake_taps.dat"), data)
+
+
+def test_wake_tap_skew_ignores_the_selected_tap_load(tmp_path):
+    write_wake(tmp_path / "wake.dat", tap_skew_deg=0.4, selected_lag_deg=12.0)
+    assert vm.bench_figures("wake", str(tmp_path))["tap_skew_deg"] == pytest.approx(0.4, abs=0.05)
+    write_wake(tmp_path / "wake.dat", tap_skew_deg=0.4, selected_lag_deg=-6.0)
+    assert vm.bench_figures("wake", str(tmp_path))["tap_skew_deg"] == pytest.approx(0.4, abs=0.05)
+
+
+def test_wake_tap_skew_needs_symbols_0_and_180(tmp_path):
+    write_wake(tmp_path / "wake.dat", order=(0, 90, 270, 90))
+    table = vm.read_table(str(tmp_path / "wake.dat"), vm.WAKE_COLUMNS)
+    taps = vm.read_table(str(tmp_path / "wake_taps.dat"), vm.TAP_COLUMNS)
+    with pytest.raises(vm.MeasureError):
+        vm.idle_tap_skew(taps, table, FC, VDD)
 
 
 def test_wake_reads_calibrated_tap_skew(tmp_path):
