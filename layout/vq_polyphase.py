@@ -48,14 +48,15 @@ MEANDERS = {"a": (3, 46.0), "c": (5, 40.0), "c_right": (4, 34.0), "d": (5, 29.5)
 LOAD_Y = -73.0
 LOAD_LENGTH = 5.33
 PAIR_Y = -88.0
-PAIR_X = {"ac": -12.0, "bd": 4.67}
-PAIR_W = 5.0
-TAP_STUB = 5.0
-TAIL_Y = -100.0
-TAIL_X = -47.545
-TAIL_FINGERS = 120
+PAIR_X = {"ac": -8.0, "bd": 4.19}
+PAIR_W = 10.0
+TAP_STUB = 3.5
+TAIL_Y = -107.0
+TAIL_X = -15.95
+TAIL_FINGERS = 40
+TAIL_W = 12.0
 STRAP_X = 49.5
-BIAS_Y = {"a": -106.0, "d": -108.5, "c": -111.0, "b": -113.5}
+BIAS_Y = {"a": -114.0, "d": -116.5, "c": -119.0, "b": -121.5}
 BIAS_LENGTH = 70.0
 
 
@@ -201,8 +202,8 @@ def horizontal_resistor(canvas, x, y, w, l):
 
 
 def pair(canvas, x):
-    """Two amplifiers interdigitated around their common source, finger pairs AC AC CA CA."""
-    order = "ACACCACA"
+    """Two amplifiers interdigitated around their common source, finger pairs A C C A."""
+    order = "ACCA"
     gates = []
     strips = ["mid"]
     for device in order:
@@ -219,7 +220,7 @@ def tails(canvas):
             strips.append("down")
         else:
             strips.append("up" if (k // 2) % 2 == 0 else "mid")
-    return interdigitated(canvas, "n", TAIL_X, TAIL_Y, 4.0, 0.5, strips, ["top"] * TAIL_FINGERS)
+    return interdigitated(canvas, "n", TAIL_X, TAIL_Y, TAIL_W, 0.5, strips, ["top"] * TAIL_FINGERS)
 
 
 def amplifiers(canvas):
@@ -229,7 +230,7 @@ def amplifiers(canvas):
     # tails: ac to the row's upper bus, bd to its middle bus
     # each drop lands on a drain strip of its own tail
     pitch = 0.5 + 0.29
-    for name, strip, bus in (("ac", 49, row["up"]), ("bd", 71, row["mid"])):
+    for name, strip, bus in (("ac", 13, row["up"]), ("bd", 27, row["mid"])):
         x = TAIL_X + strip * pitch + 0.145
         mid = pairs[name]["mid"]
         canvas.rect("met2", x - 0.15, bus.cy, x + 0.15, mid.cy)
@@ -246,16 +247,16 @@ def amplifiers(canvas):
     canvas.label("met1", "vdd", -20.0, vdd.cy)
 
     # taps: upper buses straight up, lower buses out to the side and up
-    for tap_name, pair_name, bus_name, x, side in (("t0", "ac", "up", -6.0, -1), ("t90", "bd", "up", 6.0, 1),
-                                                  ("t180", "ac", "down", -10.0, -1),
-                                                  ("t270", "bd", "down", 10.0, 1)):
+    for tap_name, pair_name, bus_name, x, side in (("t0", "ac", "up", -5.0, -1), ("t90", "bd", "up", 5.0, 1),
+                                                  ("t180", "ac", "down", -6.5, -1),
+                                                  ("t270", "bd", "down", 6.5, 1)):
         bus = pairs[pair_name][bus_name]
         pad = loads[tap_name][0]
         landing(canvas, x, bus.cy, "met1", "met2")
         landing(canvas, pad.cx, pad.cy, "met1", "met2")
         if bus_name == "up":
             # the stub toward the middle matches the longer route of the lower bus
-            canvas.wire("met2", [(x - side * TAP_STUB, LOAD_Y - 3.0), (x, LOAD_Y - 3.0), (x, bus.cy)], 0.8)
+            canvas.wire("met2", [(x - side * TAP_STUB, LOAD_Y - 3.0), (x, LOAD_Y - 3.0), (x, bus.cy)], 1.6)
             canvas.wire("met2", [(x, LOAD_Y - 3.0), (pad.cx, LOAD_Y - 3.0), (pad.cx, pad.cy)], 0.3)
         else:
             canvas.wire("met2", [(x, bus.cy), (pad.cx, bus.cy), (pad.cx, pad.cy)], 0.3)

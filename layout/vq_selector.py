@@ -214,10 +214,10 @@ def follower(canvas, logic_vdd):
     canvas.rect("met4", x0 + 63.75, drive_bus.cy - 1.0, out_top.x1 + 1.0, drive_bus.cy + 1.0)
     canvas.label("met3", "rf_out", out_bottom.x1 + 1.0, out_bottom.cy)
 
-    # sink, two rows of 40 fingers
-    rows = [mos(canvas, "n", x0 + 2.0, y, 4.0, 0.5, 40) for y in (0.0, -8.0)]
+    # sink, one row of 20 wide fingers, which keeps the extracted netlist small
+    rows = [mos(canvas, "n", x0 + 2.0, -6.0, 16.0, 0.5, 20)]
     right = rows[0]["drain"].x2 + 1.0
-    canvas.rect("met2", right - 0.3, rows[1]["drain"].cy, right + 0.3, follower_bus.cy)
+    canvas.rect("met2", right - 0.3, rows[-1]["drain"].cy, right + 0.3, follower_bus.cy)
     landing(canvas, right, follower_bus.cy, "met1", "met2")
     canvas.rect("met1", follower_bus.x2 - 0.5, follower_bus.y1, right + 0.25, follower_bus.y2)
     for row in rows:
@@ -225,17 +225,19 @@ def follower(canvas, logic_vdd):
         landing(canvas, right, row["drain"].cy, "met1", "met2")
         canvas.rect("met1", row["source"].x1 - 1.2, row["source"].y1, row["source"].x2, row["source"].y2)
     left = x0 + 0.5
-    canvas.rect("met2", left - 0.3, rows[1]["gate"].cy, left + 0.3, rows[0]["gate"].cy)
+    canvas.rect("met2", left - 0.3, rows[-1]["gate"].cy, left + 0.3, rows[0]["gate"].cy)
     for row in rows:
         landing(canvas, left, row["gate"].cy, "met1", "met2")
         canvas.rect("met1", left - 0.25, row["gate"].y1, row["gate"].cx, row["gate"].y2)
-    canvas.label("met2", "nbias", left, (rows[0]["gate"].cy + rows[1]["gate"].cy) / 2)
+    canvas.label("met2", "nbias", left, (rows[0]["gate"].cy + rows[-1]["gate"].cy) / 2)
 
     # substrate ties and vss for the follower and the sink, back to the decoder's rail along the bottom
     floor = tap(canvas, "p", x0 + 2.0, -11.0, 32.0, vertical=False)
+    ceiling = tap(canvas, "p", x0 + 2.0, 11.5, rows[0]["diff"].x2 - x0 - 2.0, vertical=False)
     vss_x = x0 - 1.2
     canvas.rect("met1", vss_x - 0.3, BOTTOM_Y - 0.3, vss_x + 0.3, substrate.y1 + 0.3)
     canvas.rect("met1", vss_x - 0.3, floor.y1, floor.x1 + 0.5, floor.y2)
+    canvas.rect("met1", vss_x - 0.3, ceiling.y1, ceiling.x1 + 0.5, ceiling.y2)
     canvas.rect("met1", vss_x - 0.3, substrate.y1, substrate.x2, substrate.y1 + 0.3)
     for row in rows:
         canvas.rect("met1", vss_x - 0.3, row["source"].y1, row["source"].x1 + 0.5, row["source"].y2)

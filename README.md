@@ -1,19 +1,19 @@
 # vast-quadrature
 
-vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, hard IP on SKY130 for duty-cycled sensor nodes. A CG-CS active balun splits the carrier, a two-stage RC polyphase driven on both input pairs makes four taps in quadrature, and a pass-transistor selector routes one tap per symbol to a 50 ohm source-follower driver. At every wake-up a mixer detector and a StrongARM comparator measure the I/Q skew at the taps, and a 5-bit successive-approximation search sets a trim DAC whose complementary outputs drive triode shunts across the I and Q resistors of the polyphase's second stage.
+vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, hard IP on SKY130 for duty-cycled sensor nodes. A CG-CS active balun splits the carrier, a two-stage RC polyphase driven on both input pairs makes four taps in quadrature, and four pass NMOS, one a tap and driven by a 2-to-4 decoder with mute, route one tap per symbol to a 50 ohm source-follower driver. At every wake-up two passive mixers with swapped ports and a StrongARM comparator measure the I/Q skew at the taps, and a 5-bit successive-approximation search sets a 32-unit string DAC whose complementary taps (k and 32-k) drive triode shunts across the I and Q resistors of the polyphase's second stage.
 
 ```
                          vq_polyphase                          vq_selector
- rf_in ─ vq_balun ═╦═ 2-stage RC polyphase ═ 4 CS amps ═╦═ pass-gate tree ─ SF ─ rf_out
-                   ║   (trim shunts, stage 2)  (2 pairs) ║   (mute)
+ rf_in ─ vq_balun ═╦═ 2-stage RC polyphase ═ 4 CS amps ═╦═ 4 pass NMOS ─ SF ─ rf_out
+                   ║   (trim shunts, stage 2)  (2 pairs) ║   (decoder, mute)
                    ║         ▲ vtrim_i, vtrim_q          ║
                    ║         │                           ╚═ vq_detector ── cmp ──┐
- ibias ─ vq_bias ──╨── vq_dac (constant-gm reference,      (mixer, RC low-pass,   │
-                        steered binary units) ◄ code[4:0] ─ vq_strongarm)    vq_cal (SV)
+ ibias ─ vq_bias ──╨── vq_dac (constant-gm reference,      (two mixers, RC         │
+                        32-unit string) ◄ code[4:0] ──────  low-pass, vq_strongarm) vq_cal (SV)
  clk, en, pd, i_data, q_data                                         search, done, cal_error
 ```
 
-This is the first circuit: every block is first-cut transistors from the kit, simulated as a schematic with junction areas and estimated wire loads. Corners, mismatch and layout are open work, listed in `signoff/pending`.
+`vq_polyphase` (with its amplifiers) and `vq_selector` are drawn by klayout.db scripts under `layout/`, pass DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only) in every bench. The other blocks are schematics with junction areas, and the wiring between blocks is an estimate in `cir/vq_core.sp`. Rows not met are listed in `signoff/pending` with their reasons.
 
 ## Results
 
