@@ -221,3 +221,44 @@ review of the changes that followed. No limit was eased.
      - minor
      - Calibrated sum 3.75 degrees.
      - ``phase_error_calibrated`` and the loop error table.
+
+Where each case stands
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim`` and ``signoff run`` on the second circuit, with the
+polyphase and the selector extracted and the other blocks as schematics. The design notes give the
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Id
+     - Status
+   * - R11
+     - Built. The null is within 0.3 degrees at tt, ss_hot and ss_cold, but 0.66 to 0.85 degrees
+       at ff_cold over CI's samples, because the taps' second and third harmonics there are not in
+       quadrature. Open in ``signoff/pending``.
+   * - R12
+     - Open. The separations at rf_out stay 1 to 4 degrees off 180 over the corners.
+   * - R13
+     - Open. A terminated balun brought bp and bn within 0.4 dB and 1.1 degrees at tt, but its
+       second harmonics raised the taps' common mode, and at 1.62 V it clipped. Not kept.
+   * - R14, R15, R18
+     - Built. ``trim_authority`` and ``trim_step`` are met at every corner with the samples. The
+       3-sigma spread of dV is 5.1 % at tt and 8.2 % at ss_cold, just over its 8 % budget.
+   * - R16
+     - Built. ``selector_s22`` passes on the extracted selector.
+   * - R17
+     - The plain tail stays. ``output_power`` is open.
+   * - R19
+     - Built. The start-up device is gated by ``on``.
+   * - R20
+     - Built. The trim bench is one transient, and the README records the CI time.
+   * - R21
+     - Open. In the DAC alone at ss_cold a step to an odd code reached about 40 % of its size
+       after 2 ns, so the 2 ns time constant is not shown.
+   * - R22
+     - The balun was not changed, and the active power stays under 32 mW at tt.
+   * - R23
+     - The loop error table in the integration notes sums the terms per corner.

@@ -17,39 +17,41 @@ vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, har
 
 ## Results
 
-Every figure is from the schematic (no layout exists yet), from one `signoff run signoff/modulator.toml` made by `.ci/run` in a clean clone on this machine, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
+Every figure below is from one `signoff run signoff/modulator.toml` on this machine, with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only) and the other blocks as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Result, worst case | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Phase error after calibration, with mismatch | at most 5 deg | 6.46 deg | ss_hot, mismatch sample 1 | wake | open |
-| Phase error with the code held at 10000 (reported beside it) | | 5.63 deg | over 12 runs | openloop | stretch |
-| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 2.87 deg | tt, 2.48 GHz | wake | stretch, met |
-| Phase error at typical, with mismatch | at most 2 deg | 4.75 deg | tt, mismatch sample 1 | wake | stretch, missed |
-| Amplitude imbalance | at most 1.5 dB | 0.79 dB | ss_hot | wake | met |
-| Output power, smallest symbol | at least -15 dBm | -16.39 dBm (-13.2 at tt) | ss_hot | wake | open |
-| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.9 dB | ss_hot | s22 | met |
-| Enable to done, output within 1 dB | at most 1.2 us | 1.003 us | ss_cold | wake | met |
-| Active power, typical | at most 36 mW | 26.2 mW | tt | wake | met |
-| Power-down current, 105 C, 1.98 V | at most 5 uA | 3.60 uA | ff process | pd | met |
-| Liberty leakage of the synthesised logic (estimate, ff, 100 C) | | 0.60 uA | | pd | printed |
-| Trim authority, each way from 10000 | at least 8 deg | 9.87 deg | ss_hot | trim | met |
-| Largest trim step | at most 1 deg | 0.81 deg | ss_cold | trim | met |
-| Detector gain | at least 3 mV/deg | 3.54 mV/deg | ss_hot | detector | met |
-| Detector null at the taps (project row) | at most 0.5 deg | 1.34 deg | ss_hot | detector | open |
-| Comparator offset, sigma of 30 samples | at most 2 mV | 0.95 mV | tt | offset | met |
+| Phase error after calibration, with mismatch | at most 5 deg | 4.73 deg | ss_cold, mismatch sample 3 | wake | met |
+| Phase error with the code held at 10000 (reported beside it) | | 6.59 deg | over 12 runs | openloop | stretch |
+| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 3.05 deg | tt, 2.48 GHz | wake | stretch, missed |
+| Phase error at typical, with mismatch | at most 2 deg | 4.02 deg | tt, mismatch sample 3 | wake | stretch, missed |
+| Amplitude imbalance | at most 1.5 dB | 1.35 dB | ss_cold | wake | met |
+| Output power, smallest symbol | at least -15 dBm | -18.44 dBm (-15.74 at tt, -12.11 at ff_cold) | ss_hot | wake | open |
+| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.6 dB | ff_cold | s22 | met |
+| Enable to done, output within 1 dB | at most 1.2 us | 1.001 us | ss_cold | wake | met |
+| Active power, typical | at most 36 mW | 30.7 mW | tt | wake | met |
+| Power-down current, 105 C, 1.98 V | at most 5 uA | 4.28 uA | ff process | pd | met |
+| Trim authority, each way from 10000 | at least 8 deg | 8.90 deg | ss_hot, mismatch sample 3 | trim | met |
+| Largest trim step | at most 1 deg | 0.86 deg | ss_cold, mismatch sample 1 | trim | met |
+| Detector gain | at least 3 mV/deg | 2.43 mV/deg (2.89 at tt) | ss_hot | detector | open |
+| Detector null at the taps (project row) | at most 0.5 deg | 0.88 deg (0.35 elsewhere) | ff_cold, mismatch sample 3 | detector | open |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 1.50 mV | tt | offset | met |
 | Calibrates and sends all four symbols | 1 | 1 at every corner and sample | | wake | met |
-| Reference start-up from en | at most 320 ns | 148 ns | ss_hot | startup | met |
+| Reference start-up from en, with mismatch | at most 320 ns | 292 ns | ss_cold, mismatch sample 2 | startup | met |
 | Model against transistors | at most 1.5 deg | | | | not built |
 | Logic bench failures | 0 | 0 | | cal_bench | met |
 | Unknown outputs after reset | 0 | 0 | | cal_reset | met |
 | Routing violations of the logic | 0 | 0 | | cal_flow | met |
 | Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
+| Area of vq_polyphase and of vq_selector | | 29313 and 24245 um2 | bounding boxes | lvs | printed |
 
-Open rows and parts not built yet are listed with their reasons in `signoff/pending`.
+The drawn blocks' own configurations pass: `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector, 8.91 deg at ss_hot, extracted) and `signoff run signoff/selector.toml` (S22 of the selector alone, -15.2 dB at ff_cold, extracted, and the layout fault caught by LVS) both end in SIGNOFF PASS.
 
-The wake run, the longest bench, takes 3.9 CPU minutes at tt when run alone (ngspice 45, one thread, 1.3 us of transient at a 16.4 ps step cap), within the 6 minute budget. The whole `.ci/run` took 1403 s of wall time on this machine's 8 cores and 121 CPU minutes in all, which puts a 2-core machine at about an hour, inside CI's 120 minutes.
+Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in `doc/notes/integration.md`, and the crossings of the specification's ranges in the same file.
 
-The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
+A wake run takes about 14 minutes of CPU time at tt (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), above the 8 minutes aimed at. The sign-off run of the models configuration took about 70 minutes of wall time on this machine's 8 cores.
+
+The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are from the first circuit, in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
 ## Using it
 
@@ -58,11 +60,11 @@ Two commands do everything on a fresh machine with the tools listed below:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic and runs the wake bench at tt without mismatch (search in the loop, then the four symbols), with its two band-edge runs, and prints the figures |
-| `make check` | runs the measurement and leakage tests (pytest), then `signoff run signoff/modulator.toml`, then prints `signoff/pending` |
+| `make check` | runs the pytest tests, builds the logic and the layouts, runs `signoff run` on every configuration in `signoff/` (the modulator, the polyphase and the selector), then prints `signoff/pending` |
 
-`make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first circuit.
+`make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the modulator configuration.
 
-Tools that must be on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges each figure against the locked limits), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib) are installed by `.ci/run`.
+Tools that must be on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges each figure against the locked limits), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the klayout module (`$PYTHON_EXE`, for `make layout`), Magic and Netgen (used by `signoff` for DRC, LVS and extraction), and the SKY130 kit under `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib) are installed by `.ci/run`.
 
 ## Pins
 
@@ -96,12 +98,13 @@ Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the
 
 | Path | Contents |
 |---|---|
-| `cir/` | one SPICE subcircuit a block: `vq_bias`, `vq_balun`, `vq_polyphase`, `vq_selector`, `vq_detector` with `vq_strongarm`, `vq_dac`, and `vq_core` with the estimated wire loads |
+| `cir/` | one SPICE subcircuit a block: `vq_bias`, `vq_balun`, `vq_polyphase`, `vq_selector`, `vq_detector` with `vq_strongarm`, `vq_dac` (written by `scripts/gen_dac_trees.py`), and `vq_core` with the estimated wire loads between blocks |
+| `layout/` | klayout.db scripts of the drawn blocks, `vq_polyphase.py` and `vq_selector.py`, and their shape library `vq_layout.py` |
 | `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
 | `tb/` | self-checking logic bench around a detector model, and the reset test |
-| `bench/` | ngspice benches of the sign-off rows, and `bench/lib/` with the logic's d_cosim link and output cells |
+| `bench/` | ngspice benches of the sign-off rows, `bench/crossings.toml` for `make crossings`, and `bench/lib/` with the logic's d_cosim link, output cells and code steps |
 | `meas/vq_measure.py` | phase, amplitude, power and ready time from the benches' transients |
-| `scripts/` | the logic's stock OpenROAD flow and its Liberty leakage estimate |
+| `scripts/` | the logic's stock OpenROAD flow, its Liberty leakage estimate, and the DAC netlist generator |
 | `flow/` | the flow's configuration and constraints |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement and the leakage estimate, their cases, and the planted faults |
