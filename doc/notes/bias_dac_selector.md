@@ -27,6 +27,10 @@ The trim bench steps the code from 0 to 31 in one transient, 8 ns a code after a
 | Weak start-up device to ground | Settling 361 to 367 ns at tt | It took about 200 ns to pull the large pgate node down | Wider start-up device |
 | Trim bench run to the lead plus 32 dwells | Every sample failed with a code held twice | The code sources wrap round to 0 | Run ends 0.5 ns after the last dwell |
 
+## Selector
+
+Four identical pass NMOS (w=6 l=0.15) join the taps' coupling capacitors to one common node, each gate driven by a NOR3 of the two symbol bits and the mute and held by 0.5 pF. With one gate on, the three idle taps sum to minus the selected one at the common node, so they move no phase, and every symbol takes the same path. In a scratch deck with the selector alone (schematic) fed by ideal taps, it added no measurable separation, even with 5 % of second harmonic on the taps. A selected tap still falls by 2.6 to 4 dB against the idle ones under the pass gate and the follower's load (RF chain notes).
+
 ## First circuit: bias, steered-unit DAC and selector
 
 Figures are from scratch decks run at each corner with the kit models, except the rows named after a bench. The trim DAC was run with vcm held at the polyphase level of each corner (0.49, 0.26, 0.24 and 0.74 V) and the replica at the shunt width of 3.8 um. The selector was driven by tap sources of 400 mV peak (350 mV at ss_hot) at 2.44 GHz through 500 ohm, with rf_out into 50 ohm.

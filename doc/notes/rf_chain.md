@@ -48,22 +48,22 @@ At a flat 14 mV per code the authority is 8.4 degrees at ss_hot and the largest 
 
 ## Second circuit: balance, separations and output power
 
-The openloop bench prints, at every corner and mismatch sample, the balun's balance under the full carrier (bn against bp, amplitude ratio in dB and phase off 180 degrees), the 0/180 and 90/270 separations less 180 degrees and the common-mode share, at rf_out and at the taps. Figures from `signoff sim signoff/modulator.toml openloop --corner C` with CI's three samples, the polyphase and selector extracted:
+The openloop bench prints, at every corner and mismatch sample, the balun's balance under the full carrier (bn against bp, amplitude ratio in dB and phase off 180 degrees), the 0/180 and 90/270 separations less 180 degrees and the common-mode share, at rf_out and at the taps. Figures from the sign-off run of this circuit (`signoff run signoff/modulator.toml`, openloop bench at code 10000, polyphase and selector extracted), over CI's three samples:
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| balun ratio, dB | 1.82 to 2.40 | -0.04 to 0.60 |
-| balun phase off 180, deg | -2.61 to -1.50 | 0.77 to 1.84 |
-| separation 0/180 at rf_out, deg | 2.82 to 3.35 | 0.73 to 1.72 |
-| separation 90/270 at rf_out, deg | 1.89 to 2.50 | 3.04 to 4.15 |
-| common-mode share at rf_out, % | 3.8 to 4.4 | 2.6 to 3.7 |
-| separation 0/180 at the taps, deg | 1.52 to 2.41 | 0.00 to 1.59 |
-| separation 90/270 at the taps, deg | 1.79 to 2.24 | -0.07 to 1.62 |
-| common-mode share at the taps, % | 2.1 to 2.8 | 0.4 to 1.9 |
-| output power, dBm | -15.37 to -14.53 | -18.12 to -17.83 |
-| active power, mW | 29.2 to 31.4 | 24.6 to 25.8 |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| balun ratio, dB | 1.82 to 2.39 | -0.04 to 0.61 | 0.50 to 1.21 | 1.99 to 2.62 |
+| balun phase off 180, deg | -2.57 to -1.48 | 0.81 to 1.87 | -0.24 to 1.34 | -5.53 to -4.55 |
+| separation 0/180 at rf_out, deg | 3.11 to 3.76 | 1.48 to 1.95 | 1.42 to 2.17 | 2.02 to 2.71 |
+| separation 90/270 at rf_out, deg | 1.76 to 2.57 | 2.49 to 4.09 | 2.35 to 3.98 | -0.89 to -0.27 |
+| common-mode share at rf_out, % | 4.0 to 5.0 | 2.5 to 4.1 | 2.9 to 4.9 | 2.1 to 2.9 |
+| separation 0/180 at the taps, deg | 1.86 to 2.35 | -0.03 to 0.97 | 0.83 to 2.13 | 1.72 to 2.21 |
+| separation 90/270 at the taps, deg | 1.52 to 2.10 | -0.53 to 1.24 | 0.45 to 1.83 | -0.14 to 0.32 |
+| common-mode share at the taps, % | 2.3 to 3.1 | 0.5 to 1.7 | 1.4 to 3.1 | 1.6 to 2.0 |
+| idle tap amplitude, smallest, mV | 203 to 222 | 170 to 178 | 209 to 224 | 251 to 282 |
+| output power, dBm | -15.6 to -14.8 | -18.6 to -18.2 | -15.4 to -14.8 | -12.3 to -11.2 |
 
-Every figure misses its budget (0.3 dB and 1 degree for the balun, 0.5 degrees and 0.4 % at rf_out, -13 dBm at ss_hot).
+Nearly every figure misses its budget (0.3 dB and 1 degree for the balun, 0.5 degrees and 0.4 % at rf_out, -13 dBm at ss_hot). Only the balun comes near its balance at ss_hot and ss_cold.
 
 A selected tap is loaded by the selector's pass gate, the common node and the follower, and it falls by 2.6 to 4 dB against the three idle taps (openloop, ss_hot, sample 1, polyphase as schematic: about 280 mV idle against 175 to 207 mV selected). The selector's first notes saw the same drop (25 % at tt). This, not the tap level that the openloop bench prints, sets the output power.
 
