@@ -14,11 +14,11 @@ ren vdd en 1k
 ractive vdd active 1k
 xbias vdd 0 ibias pd en active on onb nbias vsel vq_bias
 
-* taps: the pair loads of vq_polyphase, 514 ohm to vdd, quiet
-xload0 vdd t0 0 sky130_fd_pr__res_high_po w=5.73 l=8
-xload90 vdd t90 0 sky130_fd_pr__res_high_po w=5.73 l=8
-xload180 vdd t180 0 sky130_fd_pr__res_high_po w=5.73 l=8
-xload270 vdd t270 0 sky130_fd_pr__res_high_po w=5.73 l=8
+* taps: the pair loads of vq_polyphase, 343 ohm to vdd, quiet
+xload0 vdd t0 0 sky130_fd_pr__res_high_po w=5.73 l=5.33
+xload90 vdd t90 0 sky130_fd_pr__res_high_po w=5.73 l=5.33
+xload180 vdd t180 0 sky130_fd_pr__res_high_po w=5.73 l=5.33
+xload270 vdd t270 0 sky130_fd_pr__res_high_po w=5.73 l=5.33
 
 * transmitting: done high, cal_error low
 rdone vdd done 1k

@@ -27,7 +27,7 @@ xsd out_d vtrim_q mid_d vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.10
 
 * gate bias
 xrgt vdd gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=7 ; about 100 uA
-xgrep gate_bias gate_bias rep_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; amplifier density, tracks its vgs
+xgrep gate_bias gate_bias rep_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 100 uA in 6 um, under half the amplifiers' current density since the tails went to 3 mA
 xrgs rep_s foot vss sky130_fd_pr__res_high_po w=0.35 l=2.5 ; about 0.3 V across the tails
 xgsw foot on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the string in power-down, on sees a gate only
 xcgb gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -44,7 +44,7 @@ xrbd gate_bias gate_d vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 * amplifier pairs
 * each amplifier inverts, so the taps are named by their measured carrier phase
-xma t0 gate_a tail_ac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1 mA, wider loads the polyphase more than it adds gain
+xma t0 gate_a tail_ac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1.5 mA, wider loads the polyphase more than it adds gain
 xmc t180 gate_c tail_ac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb t90 gate_b tail_bd vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmd t270 gate_d tail_bd vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58

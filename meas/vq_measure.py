@@ -304,11 +304,12 @@ def tap_skew(table, fc, start, stop):
 
 
 def idle_tap_skew(taps, table, fc, vdd):
-    """Calibrated I/Q skew at the taps, from taps that the selector leaves idle.
+    """Calibrated I/Q skew at the taps, each tap read while neither it nor its pair partner is sent.
 
-    The selected tap carries the follower's load, which moves its phase, so t90 against t0 is
-    read while 180 is sent and t270 against t180 while 0 is sent. The first symbol is read over
-    its last FIRST_SYMBOL_WINDOW_S, the others over their settled part.
+    The selected tap carries the follower's load, which moves its phase, and its pair partner
+    shares the tail, so t0 and t180 are read while 90 and 270 are sent, and t90 and t270 while 0
+    and 180 are sent. The carrier is coherent, so phases from different windows compare. The first
+    symbol is read over its last FIRST_SYMBOL_WINDOW_S, the others over their settled part.
     """
     windows = symbol_windows(table["time"], table["i_data"], table["q_data"], vdd / 2, 0.0)
     spans = {}
@@ -317,15 +318,16 @@ def idle_tap_skew(taps, table, fc, vdd):
             continue
         start = end - FIRST_SYMBOL_WINDOW_S if index == 0 else begin + SETTLE_SKIP_S
         spans[phase] = (start, end)
-    if 0 not in spans or 180 not in spans:
-        raise MeasureError("the record needs symbols 0 and 180 to read the idle taps")
+    missing = sorted({0, 90, 180, 270} - set(spans))
+    if missing:
+        raise MeasureError(f"the record lacks symbols {missing}, so some taps are never idle with their partner")
 
-    def phase_of(name, span):
-        return fit_carrier(taps["time"], taps[name], fc, *span)[1]
-
-    lead_i = wrap_deg(phase_of("t90", spans[180]) - phase_of("t0", spans[180]))
-    lead_q = wrap_deg(phase_of("t270", spans[0]) - phase_of("t180", spans[0]))
-    return 0.5 * (lead_i + lead_q) - 90.0
+    quiet = {"t0": (90, 270), "t180": (90, 270), "t90": (0, 180), "t270": (0, 180)}
+    phases = []
+    for name in ("t0", "t90", "t180", "t270"):
+        phasor = sum(carrier_phasor(taps["time"], taps[name], fc, *spans[symbol]) for symbol in quiet[name])
+        phases.append(math.degrees(np.angle(phasor)))
+    return iq_skew(phases)
 
 
 def code_windows(time, bits, threshold):

@@ -254,7 +254,8 @@ def test_trim_step_sign_does_not_matter():
 # whole wake record
 
 def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 180, 270),
-               amplitudes=(0.1, 0.1, 0.1, 0.1), tap_skew_deg=1.5, selected_lag_deg=10.0):
+               amplitudes=(0.1, 0.1, 0.1, 0.1), tap_skew_deg=1.5, selected_lag_deg=10.0,
+               partner_lag_deg=0.8):
     t_en = 20e-9
     first_end = done_at + 100e-9
     ends = [first_end, first_end + 60e-9, first_end + 120e-9, first_end + 180e-9]
@@ -280,7 +281,8 @@ def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 18
     data = np.column_stack([x for column in columns for x in (time, column)])
     np.savetxt(path, data)
 
-    # taps settle to their calibrated skew once done rises, and the selected tap lags by the load
+    # taps settle to their calibrated skew once done rises, the selected tap lags by the load and
+    # its pair partner by a little
     symbol_at = np.full(time.shape, -1)
     begin = 0.0
     for symbol, end in zip(order, ends):
@@ -288,7 +290,9 @@ def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 18
         begin = end
     taps = []
     for nominal_phase, skewed in ((0.0, 0.0), (90.0, 1.0), (180.0, 0.0), (270.0, 1.0)):
+        partner = (nominal_phase + 180.0) % 360.0
         loaded = np.where((symbol_at == nominal_phase) & (time > done_at), selected_lag_deg, 0.0)
+        loaded += np.where((symbol_at == partner) & (time > done_at), partner_lag_deg, 0.0)
         final = carrier(time, 0.3, nominal_phase + skewed * tap_skew_deg - loaded)
         early = carrier(time, 0.3, nominal_phase + skewed * 8.0)
         taps.append(np.where(time > done_at, final, early))
@@ -304,7 +308,14 @@ def test_wake_tap_skew_ignores_the_selected_tap_load(tmp_path):
     assert vm.bench_figures("wake", str(tmp_path))["tap_skew_deg"] == pytest.approx(0.4, abs=0.05)
 
 
-def test_wake_tap_skew_needs_symbols_0_and_180(tmp_path):
+def test_wake_tap_skew_ignores_the_pair_partner_load(tmp_path):
+    write_wake(tmp_path / "wake.dat", tap_skew_deg=-0.6, selected_lag_deg=11.0, partner_lag_deg=2.0)
+    assert vm.bench_figures("wake", str(tmp_path))["tap_skew_deg"] == pytest.approx(-0.6, abs=0.05)
+    write_wake(tmp_path / "wake.dat", tap_skew_deg=-0.6, selected_lag_deg=11.0, partner_lag_deg=-2.0)
+    assert vm.bench_figures("wake", str(tmp_path))["tap_skew_deg"] == pytest.approx(-0.6, abs=0.05)
+
+
+def test_wake_tap_skew_needs_every_symbol(tmp_path):
     write_wake(tmp_path / "wake.dat", order=(0, 90, 270, 90))
     table = vm.read_table(str(tmp_path / "wake.dat"), vm.WAKE_COLUMNS)
     taps = vm.read_table(str(tmp_path / "wake_taps.dat"), vm.TAP_COLUMNS)

@@ -9,7 +9,7 @@ Failures met while joining the blocks into `vq_core` and running them with the c
 | A wake run copied out of its folder ran with no logic at all | d_cosim only warns when its compiled model is missing and then drives nothing, so `done` never rose | The wake bench is only run through `signoff sim` or `signoff run`, which link the model into the run folder. A run without `done` reads `function_ok = 0` |
 | An Icarus run of the logic stayed unknown in power-down | An asynchronous reset held from time 0 has no edge, so the always block never runs in simulation, while the silicon is reset by the level | The testbenches raise `pd` after time 0. The silicon's power-up with `pd` low is a separate case (pin table) |
 | Trim steps of 2.75 degrees at ss_cold | The string DAC's PMOS bypass switches sit near 1.0 V with their gates at 0 V, about 0.2 V of overdrive at 1.62 V and -40 C, so their on-resistance changes with the code | Switches widened twelvefold, which still left 1.35 LSB at mid-scale. The strings were then replaced by binary-weighted PMOS units steered near vdd into one res_high_po load per output, so no switch works at mid-supply (bias, DAC and selector notes) |
-| The wake bench's calibrated tap skew read 6 to 7 degrees at tt while the output's I/Q skew was under 1 degree | The skew was read during the first symbol, and the selected tap carries the follower's load, which moves its phase by several degrees | Read from idle taps only: t90 against t0 while 180 is sent, t270 against t180 while 0 is sent |
+| The wake bench's calibrated tap skew read 6 to 7 degrees at tt while the output's I/Q skew was under 1 degree | The skew was read during the first symbol, and the selected tap carries the follower's load, which moves its phase by several degrees | Read from idle taps: first t90 against t0 while 180 was sent and t270 against t180 while 0 was sent, which still read 0.75 degrees high at ss_hot (sample 1), because the selected tap's pair partner shares its tail and moves by 0.4 to 0.8 degrees. Each tap is now read while neither it nor its partner is sent (t0 and t180 during 90 and 270, t90 and t270 during 0 and 180), the carrier being coherent over the record |
 | Wake runs at ss_hot and ss_cold stopped at the bench's 30 minute limit | The extracted netlists held one device a finger (350 devices), which doubled a run's time against the schematic, and twelve runs shared eight cores | Wider fingers in the tails, the pairs and the follower sink (194 devices), and no more wake runs at once than cores |
 
 ## Loop error per corner
