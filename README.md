@@ -45,11 +45,11 @@ Every figure below is from one `signoff run signoff/modulator.toml` on this mach
 | Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
 | Area of vq_polyphase and of vq_selector | | 29313 and 24245 um2 | bounding boxes | lvs | printed |
 
-The drawn blocks have configurations of their own. `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS on the committed layout with -14.8 dB at ff_cold, with 514 ohm tap sources; with the 343 ohm of the present pair loads the bench reads -14.4 dB at ff_cold (`signoff sim`). `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) ended in SIGNOFF PASS with 8.91 deg at ss_hot, extracted, on the layout before its fingers were widened; on the committed layout its DRC, LVS and extraction pass, and its trim row is still to be run alone.
+The drawn blocks have configurations of their own. `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS on the committed layout with -14.8 dB at ff_cold, with 514 ohm tap sources; with the 343 ohm of the present pair loads the bench reads -14.4 dB at ff_cold (`signoff sim`). `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) ends in SIGNOFF PASS with 8.99 deg at ss_hot, extracted.
 
 Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in `doc/notes/integration.md`, and the crossings of the specification's ranges in the same file.
 
-A wake run takes about 14 minutes at tt on one core of eight busy ones (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), above the 8 minutes aimed at. In the sign-off run above the rows of the models configuration took 65 minutes of wall time on this machine's 8 cores, before its two planted faults (one of them a further wake run), so the whole `.ci/run` takes well over the 40 minutes aimed at. The wake runs are most of it.
+A wake run takes about 14 minutes at tt on one core of eight busy ones (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), above the 8 minutes aimed at. The whole `.ci/run` in a clean clone with an empty HOME took 5835 s of wall time (97 minutes) and 619 CPU minutes on this machine's 8 cores, against the 40 minutes aimed at, and ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the polyphase and the selector. The wake runs are most of it.
 
 The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are from the first circuit, in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
