@@ -3,7 +3,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout sim modes crossings test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl layout sim modes crossings trim-agreement dac-step test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
@@ -76,6 +76,17 @@ build/crossings/%.log: rtl layout
 			|| echo "crossing run failed: $* $$corner" >> $@.partial; \
 	done
 	mv $@.partial $@
+
+# the stepping trim bench against one steady-state transient per code at tt, outside CI
+trim-agreement: rtl layout
+	mkdir -p build/agreement
+	signoff sim bench/outside.toml trim --corner tt --samples 0 > build/agreement/trim.log 2>&1
+	signoff sim bench/outside.toml trim_steady --corner tt --samples 0 > build/agreement/trim_steady.log 2>&1
+	cat build/agreement/trim.log build/agreement/trim_steady.log
+
+# the trim dac's step response at ss_cold, outside CI
+dac-step: rtl
+	signoff sim bench/outside.toml dac_step --corner ss_cold --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

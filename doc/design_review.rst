@@ -246,18 +246,25 @@ runs.
        second harmonics raised the taps' common mode, and at 1.62 V it clipped. Not kept.
    * - R14, R15, R18
      - Built. ``trim_authority`` and ``trim_step`` are met at every corner with the samples. The
-       3-sigma spread of dV is 5.1 % at tt and 8.2 % at ss_cold, just over its 8 % budget.
+       3-sigma spread of dV is 5.1 % at tt and 8.2 % at ss_cold, just over its 8 % budget. The
+       crossing runs found that dV does not follow the polyphase resistance, because the reference
+       runs in weak inversion: the authority falls to 7.0 degrees at ss, 105 C, 1.62 V with res and
+       cap low. Open in ``signoff/pending``.
    * - R16
      - Built. ``selector_s22`` passes on the extracted selector.
    * - R17
-     - The plain tail stays. ``output_power`` is open.
+     - The plain tail stays. ``output_power`` is open. Against the schematic, the drawn polyphase
+       costs 2.6 dB at ss_hot, 1.8 dB of it from its gate lines (RF chain notes).
    * - R19
      - Built. The start-up device is gated by ``on``.
    * - R20
-     - Built. The trim bench is one transient, and the README records the CI time.
+     - Built. The trim bench is one transient; ``make trim-agreement`` compares it at tt with one
+       steady-state transient per code. The README records the wake and CI times, both above their
+       aims.
    * - R21
-     - Open. In the DAC alone at ss_cold a step to an odd code reached about 40 % of its size
-       after 2 ns, so the 2 ns time constant is not shown.
+     - Built. ``make dac-step`` (DAC alone at ss_cold, code 15 to 16, shunt gates and an estimate
+       of the trim roads' wiring) reads a tree time constant of 1.0 and 1.1 ns on the two outputs,
+       and the outputs settle within 1 % about 6 ns after the code edge.
    * - R22
      - The balun was not changed, and the active power stays under 32 mW at tt.
    * - R23

@@ -467,11 +467,68 @@ DETECTOR_COLUMNS = TAP_COLUMNS + ["detector_p", "detector_n"]
 DETECTOR_CODES = (12, 20)
 DETECTOR_AVERAGE_S = 10e-9
 THRESHOLD_COLUMNS = ["clk", "cmp", "detector_p", "detector_n"]
+DAC_STEP_COLUMNS = ["vtrim_i", "vtrim_q", "code4", "vdd"]
+# the tree's pole is read between 2 and 4 ns after the code edge; the string's slow recovery
+# from the switches' charge is a few percent of a step and is left in the final value
+DAC_STEP_EARLY_S = 2e-9
+DAC_STEP_LATE_S = 4e-9
+DAC_STEP_FINAL_S = 10e-9
 THRESHOLD_START_S = 100e-9
 THRESHOLD_SAMPLE_S = 0.2e-9
 
 
+def steady_code_skews(folder):
+    """I/Q skew at the taps for each of the 32 codes, one record per code held from the start."""
+    skews = []
+    for code in range(32):
+        table = read_table(os.path.join(folder, f"trim_steady{code}.dat"), TAP_COLUMNS)
+        fc = table_constant(table, "fc_ghz") * 1e9
+        stop = table["time"][-1]
+        skews.append(tap_skew(table, fc, stop - TRIM_FIT_S, stop))
+    return skews
+
+
+def step_time_constant(time, value, edge, early=DAC_STEP_EARLY_S, late=DAC_STEP_LATE_S,
+                       final=DAC_STEP_FINAL_S):
+    """Time constant of a settling step (s), from the error left at two times after the edge.
+
+    The final value is the mean over the last `final` of the record, which must hold within a
+    tenth of the step. The error to it must keep its sign and shrink from early to late, as an
+    exponential tail does.
+    """
+    if time[-1] - edge < late + final:
+        raise MeasureError("the record ends before the step has settled")
+    tail = value[time >= time[-1] - final]
+    settled = float(np.mean(tail))
+    size = abs(settled - float(np.interp(edge, time, value)))
+    if size == 0 or np.ptp(tail) > 0.1 * size:
+        raise MeasureError("the record still moves at its end, so the step has not settled")
+    first = float(np.interp(edge + early, time, value)) - settled
+    second = float(np.interp(edge + late, time, value)) - settled
+    if first * second <= 0 or abs(second) >= abs(first):
+        raise MeasureError("the error after the step does not decay, so no time constant can be read")
+    return (late - early) / math.log(first / second)
+
+
 def bench_figures(bench, folder):
+    if bench == "dac_step":
+        table = read_table(os.path.join(folder, "dac_step.dat"), DAC_STEP_COLUMNS)
+        vdd = table_constant(table, "vdd")
+        edge = crossing_time(table["time"], table["code4"], vdd / 2, rising=True)
+        if edge is None:
+            raise MeasureError("the code never steps")
+        figures = {}
+        for name in ("vtrim_i", "vtrim_q"):
+            before = float(np.interp(edge - 1e-9, table["time"], table[name]))
+            after = float(np.mean(table[name][table["time"] >= table["time"][-1] - DAC_STEP_FINAL_S]))
+            figures[f"{name}_step_mv"] = (after - before) * 1e3
+            figures[f"{name}_tau_ns"] = step_time_constant(table["time"], table[name], edge) * 1e9
+        figures["tau_ns"] = max(figures["vtrim_i_tau_ns"], figures["vtrim_q_tau_ns"])
+        return figures
+
+    if bench == "trim_steady":
+        return trim_figures(steady_code_skews(folder))
+
     if bench == "trim":
         table = read_table(os.path.join(folder, "trim.dat"), TRIM_COLUMNS)
         fc = table_constant(table, "fc_ghz") * 1e9
@@ -514,7 +571,7 @@ def bench_figures(bench, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "openloop", "trim", "detector"])
+    parser.add_argument("bench", choices=["wake", "openloop", "trim", "trim_steady", "detector", "dac_step"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 

@@ -578,3 +578,89 @@ def test_balance_needs_both_outputs():
         vm.balance(phasor(0.3, 0), 0j)
     with pytest.raises(vm.MeasureError):
         vm.balance(0j, phasor(0.3, 0))
+
+
+def write_steady(folder, skew_of_code, codes=range(32), stop=20e-9, late_deg=3.0):
+    """One record per code; the last 4 ns carry the code's skew, earlier samples are off by late_deg."""
+    for code in codes:
+        time = uneven_time(stop, seed=code + 1)
+        skew = np.where(time < stop - vm.TRIM_FIT_S, skew_of_code(code) + late_deg, skew_of_code(code))
+        taps = [carrier(time, 0.3, 0.0), carrier(time, 0.3, 90.0 + skew),
+                carrier(time, 0.3, 180.0), carrier(time, 0.3, 270.0 + skew)]
+        columns = taps + [np.full_like(time, FC / 1e9)]
+        np.savetxt(folder / f"trim_steady{code}.dat",
+                   np.column_stack([x for column in columns for x in (time, column)]))
+
+
+def test_steady_trim_reads_each_code_over_its_end(tmp_path):
+    write_steady(tmp_path, lambda code: 0.6 * (code - 16) + (0.4 if code == 25 else 0.0))
+    figures = vm.bench_figures("trim_steady", str(tmp_path))
+    assert figures["authority_high_deg"] == pytest.approx(9.0, abs=0.02)
+    assert figures["authority_low_deg"] == pytest.approx(-9.6, abs=0.02)
+    assert figures["step_max_deg"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_steady_trim_with_a_missing_code_fails(tmp_path):
+    write_steady(tmp_path, lambda code: 0.5 * code, codes=[c for c in range(32) if c != 7])
+    assert vm.main(["trim_steady", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_steady_trim_record_fails(tmp_path):
+    write_steady(tmp_path, lambda code: 0.5 * code)
+    (tmp_path / "trim_steady3.dat").write_text("0 1 2\nnot numbers here\n")
+    assert vm.main(["trim_steady", "--dir", str(tmp_path)]) == 1
+
+
+# trim dac step
+
+def exponential_step(time, edge, start, stop, tau):
+    return np.where(time < edge, start, stop + (start - stop) * np.exp(-(time - edge) / tau))
+
+
+def test_step_time_constant_reads_rising_and_falling():
+    time = uneven_time(100e-9, step=20e-12)
+    rising = exponential_step(time, 40e-9, 1.0, 1.01, 1.5e-9)
+    falling = exponential_step(time, 40e-9, 1.01, 1.0, 3.0e-9)
+    assert vm.step_time_constant(time, rising, 40e-9) == pytest.approx(1.5e-9, rel=0.02)
+    assert vm.step_time_constant(time, falling, 40e-9) == pytest.approx(3.0e-9, rel=0.02)
+
+
+def test_step_time_constant_reads_a_decaying_overshoot():
+    # the switches' charge kicks the output past its final value, then it decays
+    time = uneven_time(100e-9, step=20e-12)
+    value = np.where(time < 40e-9, 1.0, 1.01 + 0.02 * np.exp(-(time - 40e-9) / 2e-9))
+    assert vm.step_time_constant(time, value, 40e-9) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_step_that_does_not_settle_fails():
+    time = uneven_time(100e-9, step=20e-12)
+    ramp = np.where(time < 40e-9, 1.0, 1.0 + 1e6 * (time - 40e-9))
+    with pytest.raises(vm.MeasureError):
+        vm.step_time_constant(time, ramp, 40e-9)
+    with pytest.raises(vm.MeasureError):
+        vm.step_time_constant(time, exponential_step(time, 40e-9, 1.0, 1.01, 1e-9), 90e-9)
+
+
+def write_dac_step(path, tau_i, tau_q, edge=50e-9, stop=150e-9):
+    time = uneven_time(stop, step=20e-12)
+    code4 = np.where(time < edge - 0.5e-9, 0.0, VDD)
+    vtrim_i = exponential_step(time, edge, 1.18, 1.19, tau_i)
+    vtrim_q = exponential_step(time, edge, 1.20, 1.19, tau_q)
+    columns = [vtrim_i, vtrim_q, code4, np.full_like(time, VDD)]
+    np.savetxt(path, np.column_stack([x for column in columns for x in (time, column)]))
+
+
+def test_dac_step_record_gives_the_slower_side_both_orders(tmp_path):
+    write_dac_step(tmp_path / "dac_step.dat", 1.2e-9, 2.4e-9)
+    figures = vm.bench_figures("dac_step", str(tmp_path))
+    assert figures["vtrim_i_step_mv"] == pytest.approx(10.0, abs=0.1)
+    assert figures["vtrim_q_step_mv"] == pytest.approx(-10.0, abs=0.1)
+    assert figures["tau_ns"] == pytest.approx(2.4, rel=0.05)
+    write_dac_step(tmp_path / "dac_step.dat", 2.4e-9, 1.2e-9)
+    assert vm.bench_figures("dac_step", str(tmp_path))["tau_ns"] == pytest.approx(2.4, rel=0.05)
+
+
+def test_missing_or_garbled_dac_step_record_fails(tmp_path):
+    assert vm.main(["dac_step", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "dac_step.dat").write_text("0 1 2\nnot numbers here\n")
+    assert vm.main(["dac_step", "--dir", str(tmp_path)]) == 1

@@ -47,9 +47,9 @@ Every figure below is from one `signoff run signoff/modulator.toml` on this mach
 
 The drawn blocks have configurations of their own. `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS on the committed layout with -14.8 dB at ff_cold, with 514 ohm tap sources; with the 343 ohm of the present pair loads the bench reads -14.4 dB at ff_cold (`signoff sim`). `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) ends in SIGNOFF PASS with 8.99 deg at ss_hot, extracted.
 
-Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in `doc/notes/integration.md`, and the crossings of the specification's ranges in the same file.
+Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in `doc/notes/integration.md`, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes).
 
-A wake run takes about 14 minutes at tt on one core of eight busy ones (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), above the 8 minutes aimed at. The whole `.ci/run` in a clean clone with an empty HOME took 5835 s of wall time (97 minutes) and 619 CPU minutes on this machine's 8 cores, against the 40 minutes aimed at, and ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the polyphase and the selector. The wake runs are most of it.
+A wake run at tt took 4037 s of user time for its three runs (2.44 GHz and the two band edges, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0`, with other ngspice runs on the remaining cores), about 22 CPU minutes a run (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), against the 8 minutes aimed at. The whole `.ci/run` in a clean clone with an empty HOME took 5835 s of wall time (97 minutes) and 619 CPU minutes on this machine's 8 cores, against the 40 minutes aimed at, and ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the polyphase and the selector. The wake runs are most of it.
 
 The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are from the first circuit, in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
@@ -102,7 +102,7 @@ Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the
 | `layout/` | klayout.db scripts of the drawn blocks, `vq_polyphase.py` and `vq_selector.py`, and their shape library `vq_layout.py` |
 | `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
 | `tb/` | self-checking logic bench around a detector model, and the reset test |
-| `bench/` | ngspice benches of the sign-off rows, `bench/crossings.toml` for `make crossings`, and `bench/lib/` with the logic's d_cosim link, output cells and code steps |
+| `bench/` | ngspice benches of the sign-off rows, `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim and DAC step benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells and code steps |
 | `meas/vq_measure.py` | phase, amplitude, power and ready time from the benches' transients |
 | `scripts/` | the logic's stock OpenROAD flow, its Liberty leakage estimate, and the DAC netlist generator |
 | `flow/` | the flow's configuration and constraints |

@@ -17,6 +17,25 @@ The 3-sigma spread of the step dV, reference and string feed together, came from
 
 The trim bench steps the code from 0 to 31 in one transient, 8 ns a code after a 40 ns lead, and reads the tap skew over the last 4 ns of each dwell.
 
+### Switch trees: step response
+
+`make dac-step` runs `bench/dac_step.sp` at ss_cold (ss, -40 C, 1.62 V, res and cap high) through `bench/outside.toml`: the reference, the string and both trees as schematic, each output loaded by its two trim shunt gates and an estimate of 40 fF of trim-road wiring, the code pins stepped from 15 to 16 (every tree switch turns) through 500 ohm. The time constant is read from the error to the final value at 2 and 4 ns after the code4 edge. It reads 1.00 ns on vtrim_i and 1.12 ns on vtrim_q, within the 2 ns that the plan asks of the trees. The switches' gate charge first kicks each output by up to five steps against its direction, and the outputs come within 1 % of the 7.1 mV step about 6 ns after the edge. An earlier scratch deck with ideal code edges and vcm held at 0.242 V read about 1.8 ns from the same two points.
+
+### Tracking of the step with the polyphase resistance
+
+The trim moves the skew by about the product of the shunt's conductance step and the second-stage resistance, so the constant-gm reference was meant to give a step dV inverse to that product. A scratch deck of the reference and string alone (`.op`, vcm held at 0.3 V, the conductance step read between taps 16 and 17 on a w=3.8 l=0.5 shunt with 10 mV across it) shows that it does not follow the resistance:
+
+| Corner | dV, mV | conductance step, uS | R2, ohm | product |
+|---|---|---|---|---|
+| tt | 12.58 | 24.3 | 1294 | 0.0314 |
+| ss, 105 C, 1.62 V, res and cap high (ss_hot) | 14.59 | 18.9 | 1528 | 0.0288 |
+| ss, 105 C, 1.62 V, res and cap low | 14.27 | 18.3 | 1148 | 0.0211 |
+| ss, -40 C, 1.62 V, res and cap high (ss_cold) | 9.61 | 26.4 | 1427 | 0.0377 |
+| ff, -40 C, 1.98 V, res and cap low (ff_cold) | 10.61 | 31.5 | 1081 | 0.0340 |
+| ff, -40 C, 1.98 V, res and cap high | 10.46 | 31.0 | 1438 | 0.0446 |
+
+Between the two resistor corners at ss, 105 C, dV moves by 2 % while R2 moves by 25 %. The reference's pair runs in weak inversion: the four degeneration units carry about n kT/q ln 4, 50 mV at tt, so the current is that voltage over the degeneration resistance and dV, that current times a string unit, is proportional to absolute temperature and free of both the resistance and the shunts' mobility. The authority therefore follows R2 and the mobility. The crossing runs show it: 7.0 degrees at ss, 105 C, 1.62 V with res and cap low (below the specification's 8), and 12.0 degrees with a largest step of 0.95 degrees at ff, -40 C, 1.98 V with res and cap high (integration notes, crossings). A reference in strong inversion would need the product of the pair's transconductance factor and the degeneration resistance about 40 times smaller (much narrower pair devices at a higher current density), which costs matching against the 8 % spread budget and headroom at 1.62 V. A servo that sets a replica shunt's conductance against a res_high_po resistor would track both. Neither is built.
+
 ### Failed versions of the string DAC
 
 | Version | What failed | Cause | Fix |

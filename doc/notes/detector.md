@@ -34,3 +34,21 @@ In the core the taps carry 3 to 6 % of third and 2 to 5 % of second harmonic. Th
 The null moves by about 5.5 degrees per kohm of the rf series resistors (320, 640 and 960 ohm gave -0.45, +1.32 and +3.07 degrees at tt with the w=1 l=0.3 switches). The 440 ohm in use puts it at +0.25 degrees at tt, +1.34 at ss_hot, +0.14 at ss_cold and -0.60 at ff_cold (detector bench). It sits above zero on purpose at tt, because the selector adds about -0.45 degrees of I/Q skew after the taps. The spread of about 1.9 degrees between ss_hot and ff_cold does not depend on the resistor, and so it cannot be trimmed away with it. With 320 ohm the same switches gave +0.63 at ss_hot and -1.24 at ff_cold, and the earlier w=0.5 l=0.15 switches gave -1.2 at tt, -0.55 at ss_hot and -1.76 at ff_cold, so the larger switches widen the corner spread from 1.2 to 1.9 degrees while they cut the mismatch spread about fourfold.
 
 The detector load shifts t90 against t0 by -0.4 to -1.0 degrees with ideal 500 ohm tap sources, because the rf port carries a few femtofarads more than the lo port. The trim absorbs it. The smallest MIM capacitor (8 fF) is too large to balance it.
+
+## Detector gain
+
+The sign-off run with the extracted polyphase and selector reads 2.43 mV/deg at ss_hot and 2.8 to 3.1 mV/deg at tt (detector bench), against the specification's 3 mV/deg. The runs below drive `vq_detector` alone from four ideal taps in quadrature through 343 ohm (the pair loads), 0.2 V peak at ss, 105 C, 1.62 V unless stated, and read the low-pass output at skews of +2 and -2 degrees (scratch transients of 160 ns, comparator clock stopped).
+
+| Version | Gain (mV/deg) | Null (deg) |
+|---|---|---|
+| As built: replica w=15 l=0.6, switches w=2 l=0.6 | 2.58 | 0.001 |
+| Same, taps at 0.3 V peak | 4.01 | 0.002 |
+| Replica w=30 (half the overdrive step) | 2.77 | 0.001 |
+| Replica w=60 | 2.92 | 0.001 |
+| Replica w=8, w=4, w=2 (more overdrive) | 2.34, 2.04, 1.65 | 0.001 |
+| Switches w=8 l=0.6 with the replica at w=60 | 2.51 | 0.002 |
+| Replica w=60, tt, 27 C, 1.8 V, taps at 0.25 V | 3.61 | 0.001 |
+
+Near threshold each switch conducts only around the peak of its own gate-to-source drive, which is the LO tap less the RF tap, so it samples the RF tap at that instant and not at the LO peak. For taps of amplitude A in quadrature with an error e this leaves A sin(45 + e/2) on one output and A cos(45 + e/2) on the other, a slope of A/sqrt(2) per radian: 12.3 mV/deg for each volt of tap amplitude, 2.47 mV/deg at 0.2 V, which the runs above match within 5 %. More overdrive makes both switches of an output conduct together, and the output becomes an average with a smaller swing (1.65 mV/deg at w=2). Less overdrive gains at most 13 %, and it slows the mixer outputs and raises the switches' share of the null under mismatch. Wider switches load the taps without more gain. A passive mixer with a larger LO than RF swing samples nearer the LO peak, but attenuating the RF port to get there loses more than it gains (a sampled-peak calculation: at most 8 % more at an RF-to-LO ratio of 0.7, less below).
+
+The gain therefore follows the tap level: 3 mV/deg needs 243 mV peak at the taps at ss_hot, where the sign-off run reads 170 to 178 mV on the idle taps. A DC gain stage between the low-pass and the comparator was considered and not simulated: to keep its own offset below the comparator's 1.6 mV it needs input devices of about 50 um2 or more, whose 0.4 pF or more on the low-pass's last node raises the low-pass's Elmore time from 8.6 ns to over 20 ns behind the 28 kohm mixer load, against the 20 ns step bound of the search. None of the versions was kept; the row stays open with the output power, whose cure (larger taps at ss_hot) is the same.

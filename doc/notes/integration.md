@@ -31,19 +31,33 @@ The separations dominate. They come from common mode at the taps (the balun's im
 
 ## Simulation time
 
-A wake run (1.31 us of transient at a 16.4 ps step cap, the logic in d_cosim) took about 830 s of wall time at tt in the sign-off run above, with eight ngspice runs sharing the eight cores, and 767 to 968 s over the four corners. Each run held one core, so this is close to its CPU time, against the 8 CPU minutes aimed at. About half of it is the extracted netlists and the string DAC's 62 switches: a 100 ns slice of the same run took 25 s with the drawn blocks extracted and 20 s with them as schematics. The band-edge runs at tt took longer, about 16 CPU minutes each, because they were started last, beside the detector runs.
+A wake run (1.31 us of transient at a 16.4 ps step cap, the logic in d_cosim) took about 830 s of wall time at tt in the sign-off run above, with eight ngspice runs sharing the eight cores, and 767 to 968 s over the four corners. About half of it is the extracted netlists and the string DAC's 62 switches: a 100 ns slice of the same run took 25 s with the drawn blocks extracted and 20 s with them as schematics. A later measurement of CPU time, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0` (the run at 2.44 GHz and the two band-edge runs, in parallel, while five other ngspice runs shared the eight cores), read 4037 s of user time for the three runs, about 22 CPU minutes a run, against the 8 minutes aimed at. The machine's eight processors may be hardware threads of fewer cores, which would explain why CPU time grows when every one is busy; it was not measured on an idle machine.
 
-The trim bench steps the code through all 32 values in one transient from one operating point. Its agreement with the earlier bench, one steady-state transient per code, was not checked: the run of the steady-state bench at tt was stopped unfinished to free the cores for sign-off.
+## Trim bench against a steady state
+
+`make trim-agreement` runs, at tt without mismatch and with the polyphase and selector extracted (`bench/outside.toml`), the trim bench, which steps the code through all 32 values in one transient (8 ns a code after a 40 ns lead), and `bench/trim_steady.sp`, which holds each code from its own operating point for 60 ns and reads the skew over the last 4 ns:
+
+| Bench | Authority, smaller side (deg) | Towards code 0 (deg) | Towards code 31 (deg) | Largest step (deg) | Skew at code 16 (deg) |
+|---|---|---|---|---|---|
+| trim, stepping | 10.04 | 10.54 | -10.04 | 0.751 | 4.098 |
+| trim_steady, one transient per code | 10.10 | 10.37 | -10.10 | 0.686 | 4.099 |
+
+The two agree within 0.2 degrees on every figure. The stepping bench reads the largest step 0.065 degrees larger, so it does not flatter the trim_step row. The comparison was made at tt only.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block, without mismatch, at crossings of the specification's ranges that the sign-off corners leave out (`bench/crossings.toml`, polyphase and selector extracted). Only the runs below finished before the cores were needed for sign-off. The rest (openloop at ss_hot_rc_low and ff_cold_rc_high, trim at four crossings, and detector, offset, s22 and startup at all five) were not run and stand in `signoff/pending`.
+`make crossings` ran the shortest bench of each block once, without mismatch, at the crossings of the specification's ranges that the sign-off corners leave out (`bench/crossings.toml`, polyphase and selector extracted, the other blocks as schematics). All thirty runs finished. Figures at or past a limit of the specification are marked with an asterisk.
 
-| Crossing | Bench | Figures |
-|---|---|---|
-| ss, -40 C, 1.98 V | openloop | output -13.5 dBm, separations 1.85 and 1.55 deg, common mode 3.5 %, 36.2 mW |
-| ff, 105 C, 1.62 V | openloop | output -18.2 dBm, separations 4.69 and 3.76 deg, common mode 6.2 %, taps 168 mV |
-| ss, 105 C, 1.98 V | openloop | output -16.4 dBm, separations 2.02 and 2.18 deg, common mode 3.6 % |
-| ss, -40 C, 1.98 V | trim | authority 11.5 deg, largest step 0.86 deg |
+| Crossing | Output, dBm (openloop) | Separations 0/180 and 90/270 at rf_out, deg | Common mode at rf_out, % | Smallest idle tap, mV | Active power, mW | Trim authority and largest step, deg (trim) | Detector gain, mV/deg, and null, deg (detector) | Comparator offset without mismatch, mV (offset) | S22, dB (s22) | Start-up, ns (startup) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V | -13.5 | 1.85, 1.55 | 3.5 | 243 | 36.2 | 11.5, 0.86 | 3.34, -0.50 | 0.04 | -18.1 | 241 |
+| ff, 105 C, 1.62 V | -18.2 * | 4.69, 3.76 | 6.2 | 168 | 26.2 | 8.55, 0.63 | 2.30 *, -0.23 | 0.06 | -16.8 | 201 |
+| ss, 105 C, 1.98 V | -16.4 * | 2.02, 2.18 | 3.6 | 203 | 34.8 | 8.54, 0.62 | 2.72 *, -0.15 | 0.11 | -16.1 | 196 |
+| ss, 105 C, 1.62 V, res and cap low | -19.8 * | 4.60, 2.77 | 5.5 | 146 | 26.6 | 7.00 *, 0.56 | 1.92 *, -0.23 | 0.06 | -15.5 | 199 |
+| ff, -40 C, 1.98 V, res and cap high | -10.3 | 1.14, 1.29 | 3.0 | 324 | 35.6 | 12.03, 0.95 | 4.57, -0.06 | 0.04 | -17.3 | 254 |
 
-At ff, 105 C and 1.62 V the output power and the separations are worse than at any sign-off corner, because the low supply and the hot, fast devices leave the pairs and the follower the least headroom. The active power reaches 36.2 mW at ss, -40 C and 1.98 V, against the 36 mW that the specification states at tt only.
+The output power is read by the openloop bench at code 10000, not after a search. Every block kept working at every crossing: the reference started, the comparator decided in the offset bench and in the detector bench's threshold run, and every bench's figures were readable.
+
+Against the specification's limits, the output power misses at the three hot crossings and the detector gain at the same three, as they do at ss_hot (both rows stand in `signoff/pending`). The trim authority misses at ss, 105 C, 1.62 V with res and cap low: 7.0 degrees against 8, because the DAC's step follows absolute temperature and not the polyphase resistance (bias, DAC and selector notes). At ff, -40 C, 1.98 V with res and cap high the same cause gives 12.0 degrees and a largest step of 0.95 degrees, close to its limit of 1. This miss was not mended and stands in `signoff/pending`. The active power reaches 36.2 mW at ss, -40 C and 1.98 V, against the 36 mW that the specification states at tt only. The detector null at ss, -40 C, 1.98 V (0.50 degrees) sits at the project's 0.5 degree row.
+
+At ff, 105 C and 1.62 V the output power and the separations are worse than at any sign-off corner, because the low supply and the hot, fast devices leave the pairs and the follower the least headroom, and at ss, 105 C, 1.62 V with res and cap low the taps fall to 146 mV.

@@ -67,7 +67,7 @@ Nearly every figure misses its budget (0.3 dB and 1 degree for the balun, 0.5 de
 
 A selected tap is loaded by the selector's pass gate, the common node and the follower, and it falls by 2.6 to 4 dB against the three idle taps (openloop, ss_hot, sample 1, polyphase as schematic: about 280 mV idle against 175 to 207 mV selected). The selector's first notes saw the same drop (25 % at tt). This, not the tap level that the openloop bench prints, sets the output power.
 
-Extraction took about 2.3 dB of output power at tt against the schematic with estimated wire loads: about 1.3 dB in the polyphase, mostly the 57 fF on each amplifier gate line, which forms a divider with the 0.39 pF coupling capacitor, and about 1 dB in the selector.
+At ss_hot, without mismatch and with the selector extracted, the openloop bench reads -15.75 dBm and 237 mV on the smallest idle tap with the polyphase as schematic, and -18.38 dBm and 174 mV with the polyphase extracted (scratch configurations beside `signoff/modulator.toml`). Rerunning the extracted deck with one class of the polyphase's parasitic capacitors deleted at a time gave -16.54 dBm and 216 mV without those on the four gate lines and the gate bias (1.84 dB), -17.64 dBm without those on the network's mid and out nodes (0.74 dB), and -18.04 dBm without those on the tails and taps (0.34 dB). The gate lines weigh most because each one loads a network output through its coupling capacitor, where 30 fF is comparable with the network's own 60 and 79 fF; the serpentines that equalize them to the longest line (branch b, which runs round the ring) set that load. Shorter, equal gate lines are the layout's largest lever on the output power and the detector gain, and were not drawn here. Extraction took about 2.3 dB of output power at tt against the schematic with estimated wire loads: about 1.3 dB in the polyphase, mostly the 57 fF on each amplifier gate line, which forms a divider with the 0.39 pF coupling capacitor, and about 1 dB in the selector.
 
 ### Failed versions
 
@@ -75,6 +75,7 @@ Extraction took about 2.3 dB of output power at tt against the schematic with es
 |---|---|---|---|
 | Balun with a 100 ohm termination to ground, common gate at w=20 and 2 mA, common source fed half the input through a capacitive divider, LVT followers (about 7 mA in all) | Balance within 0.36 dB and 1.1 degrees at tt, but the rf_out common-mode share rose to 4.4 to 8.8 % and the 90/270 separation to -5 to -7 degrees over the corners, and the output fell to -16.9 dBm at ss_hot | The taps' common mode comes mostly from second harmonics at bp and bn (7 to 13 %), which are common mode on both sides, not from the fundamental imbalance. At 1.62 V the follower level, the follower drop and the class-A drain swing do not fit together, so the ss_hot version clipped | Not kept. The first balun stays |
 | Pair tails at 2 mA with 514 ohm loads, after extraction | Output -15.9 to -15.0 dBm at tt and -18.8 to -18.3 at ss_hot | The selected tap's load through the selector pulls a high-impedance tap down | Tails at 3 mA with 343 ohm loads: +0.5 dB at both corners and 2.3 mW more. The tap separations grew by about 0.6 degrees at tt and fell at ss_hot, as the larger tail capacitance passes more common mode |
+| Gate-bias replica at the pairs' current density (w=2.7 in place of w=6) and its foot resistor at l=5 in place of l=2.5, to lift the tail node out of triode | With the polyphase as schematic (openloop bench, ss_hot, no mismatch, scratch configuration) the output stayed at -15.74 dBm against -15.75, while the supply rose by 0.55 mA; the 0/180 separation at rf_out grew from 0.77 to 1.74 degrees and the 90/270 one fell from 2.69 to 1.23 | In `.op` of the polyphase alone the tail node sits at 0.19 V at ss_hot (0.17 to 0.35 V over the corners), so each pair draws about 2.4 mA of its 3 mA; the new bias lifts it to 0.29 V and 2.75 mA, but the tap swing is set by the gate drive and the loads, not by the tail current | Not kept |
 
 ## Open issues of the first circuit
 
