@@ -48,7 +48,7 @@ not built yet, the finding stands in ``signoff/pending``.
        glitch and the calibration restarts. The core stays on while ``en`` or ``active`` is high.
        When ``active`` falls the code returns to 10000 and the counter and ``done`` clear.
      - Logic bench (``logic_bench``) with a 30 ns glitch between clock edges mid-search. On
-       transistors (``make modes``, ``doc/modes.md``) the search after the glitch ends at code 16,
+       transistors (``make modes``, Mode changes on transistors) the search after the glitch ends at code 16,
        the code of the undisturbed search.
    * - R5
      - Wake-up on an edge of ``en`` missed ``en`` rising before ``pd`` fell, and a second enable
@@ -64,7 +64,7 @@ not built yet, the finding stands in ``signoff/pending``.
      - A search that ends at code 0 or 31 raises ``cal_error`` and keeps the output muted. The
        carrier must be present before the search starts.
      - Logic bench with the comparator stuck at either level. On transistors (``make modes``,
-       ``doc/modes.md``) the search without a carrier ends at code 10 with ``cal_error`` low, because
+       Mode changes on transistors) the search without a carrier ends at code 10 with ``cal_error`` low, because
        the comparator follows its own kickback instead of its offset. That miss stands in
        ``signoff/pending``.
    * - R7
@@ -246,8 +246,8 @@ runs.
        second harmonics raised the taps' common mode, and at 1.62 V it clipped. Not kept.
    * - R14, R15, R18
      - Built. ``trim_authority`` and ``trim_step`` are met at every corner with the samples. The
-       3-sigma spread of dV is 5.1 % at tt and 8.2 % at ss_cold, just over its 8 % budget. The
-       crossing runs found that dV does not follow the polyphase resistance, because the reference
+       3-sigma spread of dV is 5.1 % at tt and 8.2 % at ss_cold, just over its 8 % budget (a second
+       scratch deck read 6.1 % and 9.8 %). The crossing runs found that dV does not follow the polyphase resistance, because the reference
        runs in weak inversion: the authority falls to 7.0 degrees at ss, 105 C, 1.62 V with res and
        cap low. Open in ``signoff/pending``.
    * - R16

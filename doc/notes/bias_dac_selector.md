@@ -36,6 +36,8 @@ The trim moves the skew by about the product of the shunt's conductance step and
 
 Between the two resistor corners at ss, 105 C, dV moves by 2 % while R2 moves by 25 %. The reference's pair runs in weak inversion: the four degeneration units carry about n kT/q ln 4, 50 mV at tt, so the current is that voltage over the degeneration resistance and dV, that current times a string unit, is proportional to absolute temperature and free of both the resistance and the shunts' mobility. The authority therefore follows R2 and the mobility. The crossing runs show it: 7.0 degrees at ss, 105 C, 1.62 V with res and cap low (below the specification's 8), and 12.0 degrees with a largest step of 0.95 degrees at ff, -40 C, 1.98 V with res and cap high (integration notes, crossings). A reference in strong inversion would need the product of the pair's transconductance factor and the degeneration resistance about 40 times smaller (much narrower pair devices at a higher current density), which costs matching against the 8 % spread budget and headroom at 1.62 V. A servo that sets a replica shunt's conductance against a res_high_po resistor would track both. Neither is built.
 
+A first look at the strong-inversion direction, in the same scratch deck: one diode and four wide units of w=2.1 l=2.5 with eleven degeneration units (about 9 uA, as now) hold the product between 0.0197 and 0.0255 over the six corners above (0.0212 and 0.0197 at the two resistor corners at ss, 105 C), against 0.0211 to 0.0446 for the present reference, but at a dV of 9.1 mV at tt, so fewer degeneration units would be needed for the present authority. Its mismatch spread, start-up and headroom were not checked. A second scratch deck of 30 instances of the present reference and string (seed 1, vcm held at 0.487 V at tt and 0.242 V at ss_cold) read a 3-sigma dV spread of 6.1 % at tt and 9.8 % at ss_cold, against the 5.1 % and 8.2 % above; the difference between the two decks was not traced.
+
 ### Failed versions of the string DAC
 
 | Version | What failed | Cause | Fix |

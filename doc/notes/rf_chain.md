@@ -67,7 +67,7 @@ Nearly every figure misses its budget (0.3 dB and 1 degree for the balun, 0.5 de
 
 A selected tap is loaded by the selector's pass gate, the common node and the follower, and it falls by 2.6 to 4 dB against the three idle taps (openloop, ss_hot, sample 1, polyphase as schematic: about 280 mV idle against 175 to 207 mV selected). The selector's first notes saw the same drop (25 % at tt). This, not the tap level that the openloop bench prints, sets the output power.
 
-At ss_hot, without mismatch and with the selector extracted, the openloop bench reads -15.75 dBm and 237 mV on the smallest idle tap with the polyphase as schematic, and -18.38 dBm and 174 mV with the polyphase extracted (scratch configurations beside `signoff/modulator.toml`). Rerunning the extracted deck with one class of the polyphase's parasitic capacitors deleted at a time gave -16.54 dBm and 216 mV without those on the four gate lines and the gate bias (1.84 dB), -17.64 dBm without those on the network's mid and out nodes (0.74 dB), and -18.04 dBm without those on the tails and taps (0.34 dB). The gate lines weigh most because each one loads a network output through its coupling capacitor, where 30 fF is comparable with the network's own 60 and 79 fF; the serpentines that equalize them to the longest line (branch b, which runs round the ring) set that load. Shorter, equal gate lines are the layout's largest lever on the output power and the detector gain, and were not drawn here. Extraction took about 2.3 dB of output power at tt against the schematic with estimated wire loads: about 1.3 dB in the polyphase, mostly the 57 fF on each amplifier gate line, which forms a divider with the 0.39 pF coupling capacitor, and about 1 dB in the selector.
+At ss_hot, without mismatch and with the selector extracted, the openloop bench reads -15.75 dBm and 237 mV on the smallest idle tap with the polyphase as schematic, and -18.38 dBm and 174 mV with the polyphase extracted (scratch configurations that differ from the models configuration only in the corners and the polyphase's view). Rerunning the extracted deck with one class of the polyphase's parasitic capacitors deleted at a time gave -16.54 dBm and 216 mV without those on the four gate lines and the gate bias (1.84 dB), -17.64 dBm without those on the network's mid and out nodes (0.74 dB), and -18.04 dBm without those on the tails and taps (0.34 dB). The gate lines weigh most because each one loads a network output through its coupling capacitor, where 30 fF is comparable with the network's own 60 and 79 fF; the serpentines that equalize them to the longest line (branch b, which runs round the ring) set that load. Shorter, equal gate lines are the layout's largest lever on the output power and the detector gain, and were not drawn here. Extraction took about 2.3 dB of output power at tt against the schematic with estimated wire loads: about 1.3 dB in the polyphase, mostly the 57 fF on each amplifier gate line, which forms a divider with the 0.39 pF coupling capacitor, and about 1 dB in the selector.
 
 ### Failed versions
 
