@@ -49,7 +49,7 @@ The drawn blocks have configurations of their own. `signoff run signoff/selector
 
 Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes).
 
-A wake run at tt took 4037 s of user time for its three runs (2.44 GHz and the two band edges, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0`, with other ngspice runs on the remaining cores), about 22 CPU minutes a run (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), against the 8 minutes aimed at. The whole `.ci/run` in a clean clone with an empty HOME took 5835 s of wall time (97 minutes) and 619 CPU minutes on this machine's 8 cores, against the 40 minutes aimed at, and ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the polyphase and the selector. The wake runs are most of it. A later `.ci/run` of the same circuits on a slower host of the same kind took 9060 s (151 minutes) and 847 CPU minutes: there the wake runs took 26 to 29 minutes with eight runs sharing the cores, and ten of them passed the bench's time-out of 30 minutes, so the models configuration ended SIGNOFF FAIL for want of figures, and its planted comparator fault could not be judged (the row it fails gave no value without the fault either); the polyphase and the selector ended SIGNOFF PASS. The wake bench's time-out is now 60 minutes; no whole CI run has been made with it yet.
+A wake run at tt took 4037 s of user time for its three runs (2.44 GHz and the two band edges, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0`, with other ngspice runs on the remaining cores), about 22 CPU minutes a run (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), against the 8 minutes aimed at. The whole `.ci/run` in a clean clone with an empty HOME took 5835 s of wall time (97 minutes) and 619 CPU minutes on this machine's 8 cores, against the 40 minutes aimed at, and ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the polyphase and the selector. The wake runs are most of it. A later `.ci/run` of the same circuits on a slower host of the same kind took 9060 s (151 minutes) and 847 CPU minutes: there the wake runs took 26 to 29 minutes with eight runs sharing the cores, and eleven of the eighteen ran past the bench's time-out of 30 minutes, so the models configuration ended SIGNOFF FAIL for want of figures, and its planted comparator fault could not be judged (the row it fails gave no value without the fault either); the polyphase and the selector ended SIGNOFF PASS. The wake bench's time-out is now 60 minutes; no whole CI run has been made with it yet.
 
 The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are from the first circuit, in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
