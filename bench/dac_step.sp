@@ -32,7 +32,8 @@ ccm vcm 0 2p
 xbias vdd 0 ibias pd en active on onb nbias vsel vq_bias
 xdac vdd 0 on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac replica_width=3.8
 
-* the two trim shunt gates of each output, and an estimate of the trim roads' wiring
+* the two trim shunt gates of each output, and 40 fF for the trim roads, near the extracted polyphase's
+* 30 to 38 fF on each trim net (to ground and to the gate lines)
 xshunt_i0 vcm vtrim_i vcm 0 sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xshunt_i1 vcm vtrim_i vcm 0 sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xshunt_q0 vcm vtrim_q vcm 0 sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18

@@ -19,7 +19,7 @@ The trim bench steps the code from 0 to 31 in one transient, 8 ns a code after a
 
 ### Switch trees: step response
 
-`make dac-step` runs `bench/dac_step.sp` at ss_cold (ss, -40 C, 1.62 V, res and cap high) through `bench/outside.toml`: the reference, the string and both trees as schematic, each output loaded by its two trim shunt gates and an estimate of 40 fF of trim-road wiring, the code pins stepped from 15 to 16 (every tree switch turns) through 500 ohm. The time constant is read from the error to the final value at 2 and 4 ns after the code4 edge. It reads 1.00 ns on vtrim_i and 1.12 ns on vtrim_q, within the 2 ns that the plan asks of the trees. The switches' gate charge first kicks each output by up to five steps against its direction, and the outputs come within 1 % of the 7.1 mV step about 6 ns after the edge. An earlier scratch deck with ideal code edges and vcm held at 0.242 V read about 1.8 ns from the same two points.
+`make dac-step` runs `bench/dac_step.sp` at ss_cold (ss, -40 C, 1.62 V, res and cap high) through `bench/outside.toml`: the reference, the string and both trees as schematic, each output loaded by its two trim shunt gates and 40 fF for the trim roads (the extracted polyphase carries 30 to 38 fF on each trim net), the code pins stepped from 15 to 16 (every tree switch turns) through 500 ohm. The time constant is read from the error to the final value at 2 and 4 ns after the code4 edge. It reads 1.00 ns on vtrim_i and 1.12 ns on vtrim_q, within the 2 ns that the plan asks of the trees. The switches' gate charge first kicks each output by up to five steps against its direction, and the outputs come within 1 % of the 7.1 mV step about 6 ns after the edge. An earlier scratch deck with ideal code edges and vcm held at 0.242 V read about 1.8 ns from the same two points.
 
 ### Tracking of the step with the polyphase resistance
 

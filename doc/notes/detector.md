@@ -49,6 +49,6 @@ The sign-off run with the extracted polyphase and selector reads 2.43 mV/deg at 
 | Switches w=8 l=0.6 with the replica at w=60 | 2.51 | 0.002 |
 | Replica w=60, tt, 27 C, 1.8 V, taps at 0.25 V | 3.61 | 0.001 |
 
-Near threshold each switch conducts only around the peak of its own gate-to-source drive, which is the LO tap less the RF tap, so it samples the RF tap at that instant and not at the LO peak. For taps of amplitude A in quadrature with an error e this leaves A sin(45 + e/2) on one output and A cos(45 + e/2) on the other, a slope of A/sqrt(2) per radian: 12.3 mV/deg for each volt of tap amplitude, 2.47 mV/deg at 0.2 V, which the runs above match within 5 %. More overdrive makes both switches of an output conduct together, and the output becomes an average with a smaller swing (1.65 mV/deg at w=2). Less overdrive gains at most 13 %, and it slows the mixer outputs and raises the switches' share of the null under mismatch. Wider switches load the taps without more gain. A passive mixer with a larger LO than RF swing samples nearer the LO peak, but attenuating the RF port to get there loses more than it gains (a sampled-peak calculation: at most 8 % more at an RF-to-LO ratio of 0.7, less below).
+Near threshold each switch conducts only around the peak of its own gate-to-source drive, which is the LO tap less the RF tap, so it samples the RF tap at that instant and not at the LO peak. For taps of amplitude A in quadrature with an error e this leaves A sin(45 + e/2) on one output and A cos(45 + e/2) on the other, a slope of A/sqrt(2) per radian: 12.3 mV/deg for each volt of tap amplitude, 2.47 mV/deg at 0.2 V, which the run at 0.2 V matches within 5 %; at 0.3 V the run reads 8 % above the 3.70 mV/deg it predicts. More overdrive makes both switches of an output conduct together, and the output becomes an average with a smaller swing (1.65 mV/deg at w=2). Less overdrive gains at most 13 %; it would also raise the switches' resistance behind the low-pass and their share of the null under mismatch, which were not simulated here. Wider switches load the taps without more gain. A passive mixer with a larger LO than RF swing samples nearer the LO peak, but attenuating the RF port to get there loses more than it gains (a sampled-peak calculation: at most 8 % more at an RF-to-LO ratio of 0.7, less below).
 
 The gain therefore follows the tap level: 3 mV/deg needs 243 mV peak at the taps at ss_hot, where the sign-off run reads 170 to 178 mV on the idle taps. A DC gain stage between the low-pass and the comparator was considered and not simulated: to keep its own offset below the comparator's 1.6 mV it needs input devices of about 50 um2 or more, whose 0.4 pF or more on the low-pass's last node raises the low-pass's Elmore time from 8.6 ns to over 20 ns behind the 28 kohm mixer load, against the 20 ns step bound of the search. None of the versions was kept; the row stays open with the output power, whose cure (larger taps at ss_hot) is the same.

@@ -31,7 +31,7 @@ The separations dominate. They come from common mode at the taps (the balun's im
 
 ## Simulation time
 
-A wake run (1.31 us of transient at a 16.4 ps step cap, the logic in d_cosim) took about 830 s of wall time at tt in the sign-off run above, with eight ngspice runs sharing the eight cores, and 767 to 968 s over the four corners. About half of it is the extracted netlists and the string DAC's 62 switches: a 100 ns slice of the same run took 25 s with the drawn blocks extracted and 20 s with them as schematics. A later measurement of CPU time, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0` (the run at 2.44 GHz and the two band-edge runs, in parallel, while five other ngspice runs shared the eight cores), read 4037 s of user time for the three runs, about 22 CPU minutes a run, against the 8 minutes aimed at. The machine's eight processors may be hardware threads of fewer cores, which would explain why CPU time grows when every one is busy; it was not measured on an idle machine.
+A wake run (1.31 us of transient at a 16.4 ps step cap, the logic in d_cosim) took about 830 s of wall time at tt in the sign-off run above, with eight ngspice runs sharing the eight cores, and 767 to 968 s over the four corners. About half of it is the extracted netlists and the string DAC's 62 switches: a 100 ns slice of the same run took 25 s with the drawn blocks extracted and 20 s with them as schematics. A later measurement of CPU time, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0` (the run at 2.44 GHz and the two band-edge runs, in parallel, while five other ngspice runs shared the eight cores), read 4037 s of user time for the three runs, about 22 CPU minutes a run, against the 8 minutes aimed at. `lscpu` reports eight cores of one thread each. Why the CPU time of a run grows when every core is busy was not found, and the run was not measured on an idle machine.
 
 ## Trim bench against a steady state
 
