@@ -3,7 +3,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout sim modes crossings trim-agreement dac-step test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl layout extracted sim modes threshold crossings trim-agreement dac-step test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
@@ -18,6 +18,14 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/vq_layout.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# Magic's capacitance-only extraction with each transistor's parallel fingers as one instance,
+# the netlist that the configurations simulate (their extracted keys)
+extracted: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # the clock-gate cell comes from the kit's own Verilog model
 build/vq_cal: rtl/vq_cal.sv
@@ -54,12 +62,20 @@ cal-reset: build/vq_cal_reset_tb
 cal-flow:
 	scripts/cal_flow.sh
 
-sim: rtl
+sim: rtl layout extracted
 	signoff sim signoff/modulator.toml wake --corner $(CORNER) --samples 0
 
 # mode changes on transistors at tt, about 20 CPU minutes, outside CI
-modes: rtl
+modes: rtl layout extracted
 	signoff sim signoff/modulator.toml modes --corner tt
+
+# the comparator's threshold in the loop at the four corners, without mismatch and with CI's
+# three samples, outside CI (no row reads it)
+SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+threshold: rtl layout extracted
+	signoff sim signoff/modulator.toml threshold --corner $(SIGNOFF_CORNERS) --samples 0 --out build/threshold/plain
+	signoff sim signoff/modulator.toml threshold --corner $(SIGNOFF_CORNERS) --samples 3 --out build/threshold/samples
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := openloop trim detector offset s22 startup
@@ -68,7 +84,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_high_supply ss_hot_rc_
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 
 # one bench at a time in its own run folder, so runs of different benches can go in parallel
-build/crossings/%.log: rtl layout
+build/crossings/%.log: rtl layout extracted
 	mkdir -p build/crossings
 	rm -f $@.partial
 	for corner in $(CROSSINGS); do \
@@ -78,14 +94,14 @@ build/crossings/%.log: rtl layout
 	mv $@.partial $@
 
 # the stepping trim bench against one steady-state transient per code at tt, outside CI
-trim-agreement: rtl layout
+trim-agreement: rtl layout extracted
 	mkdir -p build/agreement
 	signoff sim bench/outside.toml trim --corner tt --samples 0 > build/agreement/trim.log 2>&1
 	signoff sim bench/outside.toml trim_steady --corner tt --samples 0 > build/agreement/trim_steady.log 2>&1
 	cat build/agreement/trim.log build/agreement/trim_steady.log
 
 # the trim dac's step response at ss_cold, outside CI
-dac-step: rtl
+dac-step: rtl layout extracted
 	signoff sim bench/outside.toml dac_step --corner ss_cold --samples 0
 
 test:
@@ -94,7 +110,7 @@ test:
 # every configuration in signoff/, each to its own verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

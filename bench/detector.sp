@@ -1,4 +1,4 @@
-vq_core detector gain, null and in-loop comparator threshold, balun to comparator output
+vq_core detector gain and null at two codes, balun to low-pass output (bench/threshold.sp adds the clocked threshold run)
 .include ../cir/vq_bias.sp
 .include ../cir/vq_balun.sp
 .include ../cir/vq_polyphase.sp
@@ -75,19 +75,5 @@ meas tran out20_n avg v(xcore.xdet.lp_n) from=150n to=160n
 let out20 = out20_p - out20_n
 wrdata detector20.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 
-* threshold at code 16, clocked, the probe cancelling the expected output and ramping 12 mV
-* across it in 12 decisions (about 3.6 percent of the probe reaches the low-pass)
-let probe_centre = -0.5 * ($output12 + out20) / 0.03
-let probe_first = probe_centre - 0.2
-let probe_last = probe_centre + 0.2
-alterparam b2 = 0
-alterparam clocked = 1
-alterparam rprobe = 1e6
-alterparam probe_start = $&probe_first
-alterparam probe_stop = $&probe_last
-alterparam tstop = 600n
-reset
-run
-wrdata threshold.dat v(clk) v(cmp) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 .endc
 .end

@@ -167,6 +167,8 @@ review of the changes that followed. No limit was eased.
      - serious
      - Every ratio built from separate instances, every device at least 4 um2, and the 3-sigma
        spread of the step within 8 %. The trim and start-up rows run with three mismatch samples.
+       The units of one side were later joined into one instance with m and mult equal, which
+       draws the mismatch of their whole area.
      - ``trim_authority``, ``trim_step`` and ``reference_startup`` with samples at every corner.
    * - R15
      - The DAC was steered binary current units, not a string with complementary taps, and its

@@ -535,7 +535,7 @@ def bench_figures(bench, folder):
         vdd = table_constant(table, "vdd")
         return trim_figures(code_skews(table, fc, vdd))
 
-    if bench == "detector":
+    if bench in ("detector", "threshold"):
         points = []
         for code in DETECTOR_CODES:
             table = read_table(os.path.join(folder, f"detector{code}.dat"), DETECTOR_COLUMNS)
@@ -547,6 +547,8 @@ def bench_figures(bench, folder):
             output = float(np.mean(table["detector_p"][tail] - table["detector_n"][tail]))
             points.append((skew, output))
         figures = detector_figures(points)
+        if bench == "detector":
+            return figures
         table = read_table(os.path.join(folder, "threshold.dat"), THRESHOLD_COLUMNS)
         threshold = comparator_threshold(table["time"], table["detector_p"] - table["detector_n"],
                                          table["clk"], table["cmp"], THRESHOLD_START_S)
@@ -571,7 +573,7 @@ def bench_figures(bench, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "openloop", "trim", "trim_steady", "detector", "dac_step"])
+    parser.add_argument("bench", choices=["wake", "openloop", "trim", "trim_steady", "detector", "threshold", "dac_step"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 

@@ -31,7 +31,11 @@ def resistor(name, plus, minus, width, length, note=""):
 
 
 def group(prefix, count, make, note):
-    return [make(f"{prefix}{index}", note if index == 0 else "") for index in range(count)]
+    """Matched units of one side of a ratio as one instance, drawn for their whole area."""
+    line = make(prefix, "")
+    if count > 1:
+        line += f" m={count} mult={count}"
+    return [f"{line} ; {note}" if note else line]
 
 
 def reference(args):
@@ -46,7 +50,7 @@ def reference(args):
         "trim device length, so the current follows the shunt")
     lines += group("xpair_wide", args.pair_ratio * args.pair_units, lambda name, note: mos(
         name, "pgate", "ref_drain", "degeneration", "vss", NFET, args.pair_width, 0.5, note),
-        "four times the diode in separate units, each draws its own mismatch")
+        "four times the diode, mult draws the mismatch of sixteen units' area")
     nodes = ["degeneration"] + [f"deg{index}" for index in range(1, args.degeneration_units)] + ["vss"]
     lines += [resistor(f"xdeg{index}", nodes[index], nodes[index + 1], 1, 4,
                        "string units, so dv tracks the string resistance" if index == 0 else "")

@@ -484,18 +484,33 @@ def write_detector(folder, points=((4.0, 18e-3), (-2.0, -6e-3)), threshold=3e-3)
     np.savetxt(folder / "threshold.dat", np.column_stack([x for column in columns for x in (time, column)]))
 
 
-def test_detector_record_gives_settle_skew(tmp_path):
+def test_threshold_record_gives_settle_skew(tmp_path):
     write_detector(tmp_path)
-    figures = vm.bench_figures("detector", str(tmp_path))
+    figures = vm.bench_figures("threshold", str(tmp_path))
     assert figures["gain_mv_per_deg"] == pytest.approx(4.0, abs=0.01)
     assert figures["null_signed_deg"] == pytest.approx(-0.5, abs=0.01)
     assert figures["threshold_mv"] == pytest.approx(3.0, abs=0.1)
     assert figures["threshold_deg"] == pytest.approx(0.25, abs=0.03)
 
 
-def test_detector_record_without_threshold_run_fails(tmp_path):
+def test_threshold_record_without_threshold_run_fails(tmp_path):
     write_detector(tmp_path)
     (tmp_path / "threshold.dat").unlink()
+    assert vm.main(["threshold", "--dir", str(tmp_path)]) == 1
+
+
+def test_detector_record_reads_gain_and_null_without_the_threshold_run(tmp_path):
+    write_detector(tmp_path, points=((-2.0, -6e-3), (4.0, 18e-3)))
+    (tmp_path / "threshold.dat").unlink()
+    figures = vm.bench_figures("detector", str(tmp_path))
+    assert figures["gain_mv_per_deg"] == pytest.approx(4.0, abs=0.01)
+    assert figures["null_signed_deg"] == pytest.approx(-0.5, abs=0.01)
+    assert "threshold_mv" not in figures
+
+
+def test_detector_record_without_a_code_fails(tmp_path):
+    write_detector(tmp_path)
+    (tmp_path / f"detector{vm.DETECTOR_CODES[1]}.dat").unlink()
     assert vm.main(["detector", "--dir", str(tmp_path)]) == 1
 
 # opposite separations, common mode and balun balance

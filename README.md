@@ -47,7 +47,7 @@ Every figure below is from one `signoff run signoff/modulator.toml` on this mach
 
 The drawn blocks have configurations of their own. `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS on the committed layout with -14.8 dB at ff_cold, with 514 ohm tap sources; with the 343 ohm of the present pair loads the bench reads -14.4 dB at ff_cold (`signoff sim`). `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) ends in SIGNOFF PASS with 8.99 deg at ss_hot, extracted.
 
-Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes).
+Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
 
 A wake run at tt took 4037 s of user time for its three runs (2.44 GHz and the two band edges, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0`, with other ngspice runs on the remaining cores), about 22 CPU minutes a run (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), against the 8 minutes aimed at. The whole `.ci/run` in a clean clone with an empty HOME took 5835 s of wall time (97 minutes) and 619 CPU minutes on this machine's 8 cores, against the 40 minutes aimed at, and ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the polyphase and the selector. The wake runs are most of it. A later `.ci/run` of the same circuits on a slower host of the same kind took 9060 s (151 minutes) and 847 CPU minutes: there the wake runs took 26 to 29 minutes with eight runs sharing the cores, and eleven of the eighteen ran past the bench's time-out of 30 minutes, so the models configuration ended SIGNOFF FAIL for want of figures, and its planted comparator fault could not be judged (the row it fails gave no value without the fault either); the polyphase and the selector ended SIGNOFF PASS. The wake bench's time-out is now 60 minutes; no whole CI run has been made with it yet.
 
@@ -60,7 +60,7 @@ Two commands do everything on a fresh machine with the tools listed below:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic and runs the wake bench at tt without mismatch (search in the loop, then the four symbols), with its two band-edge runs, and prints the figures |
-| `make check` | runs the pytest tests, builds the logic and the layouts, runs `signoff run` on every configuration in `signoff/` (the modulator, the polyphase and the selector), then prints `signoff/pending` |
+| `make check` | runs the pytest tests, builds the logic and the layouts, extracts the drawn blocks and joins their fingers, runs `signoff run` on every configuration in `signoff/` (the modulator, the polyphase and the selector), then prints `signoff/pending` |
 
 `make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the modulator configuration.
 
@@ -102,12 +102,12 @@ Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the
 | `layout/` | klayout.db scripts of the drawn blocks, `vq_polyphase.py` and `vq_selector.py`, and their shape library `vq_layout.py` |
 | `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
 | `tb/` | self-checking logic bench around a detector model, and the reset test |
-| `bench/` | ngspice benches of the sign-off rows, `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim and DAC step benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells and code steps |
+| `bench/` | ngspice benches of the sign-off rows, `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim and DAC step benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells and code steps |
 | `meas/vq_measure.py` | phase, amplitude, power and ready time from the benches' transients |
-| `scripts/` | the logic's stock OpenROAD flow, its Liberty leakage estimate, and the DAC netlist generator |
+| `scripts/` | the logic's stock OpenROAD flow, its Liberty leakage estimate, the DAC netlist generator, and `merge_fingers.py`, which joins the parallel fingers of Magic's extraction (`make extracted`, into `build/merged/`, the netlists that every configuration simulates) |
 | `flow/` | the flow's configuration and constraints |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement and the leakage estimate, their cases, and the planted faults |
+| `tests/` | pytest tests of the measurement, the leakage estimate and the finger merge, their cases, and the planted faults |
 | `doc/` | the design review table and the design notes of each block |
 
 Phase error is the largest deviation of the spacing between adjacent symbols from 90 degrees, so symbols at 0, 95, 180 and 275 degrees read 5 degrees. Phase and amplitude are least-squares fits at the carrier over whole carrier cycles of each symbol's settled window. `t_ready_us` runs from `en` to the later of `done` and the first symbol's envelope staying within 1 dB of its own settled amplitude, with the first symbol held 100 ns after `done`.

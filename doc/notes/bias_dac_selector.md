@@ -2,7 +2,7 @@
 
 ## Trim DAC
 
-The DAC is one string of 32 res_high_po units (w=3 l=4) fed from the constant-gm reference and standing on three replicas of the trim shunt, so code 0 sits at the shunts' own threshold above vcm. Tap k reaches vtrim_i and tap 32-k reaches vtrim_q through two binary trees of low-threshold PMOS switches (w=2 l=0.35), whose only load is the shunt gates, so no DC current flows through a switch. The reference is a 4 : 16 pair of separate w=8 l=0.5 units with four degeneration units, mirrored by separate w=14 l=1.8 PMOS units into a feed of 12 units, three times the reference current, so every ratio is built from separate instances. A start-up device, enabled by `on`, pulls the PMOS gate to ground while the sensed reference current is low and draws nothing in power-down. About 1 pF of MIM on taps 16 and 32 holds the string against the switches' charge when the code changes. `cir/vq_dac.sp` is written by `scripts/gen_dac_trees.py`, and a test checks that the two agree.
+The DAC is one string of 32 res_high_po units (w=3 l=4) fed from the constant-gm reference and standing on three replicas of the trim shunt, so code 0 sits at the shunts' own threshold above vcm. Tap k reaches vtrim_i and tap 32-k reaches vtrim_q through two binary trees of low-threshold PMOS switches (w=2 l=0.35), whose only load is the shunt gates, so no DC current flows through a switch. The reference is a 4 : 16 pair of separate w=8 l=0.5 units with four degeneration units, mirrored by w=14 l=1.8 PMOS units into a feed of 12 units, three times the reference current. Each side of every ratio is its own instance, with its units joined by m and mult equal, so its threshold draw is that of its whole area, as the mean of its units' draws would be (the kit's model divides the draw by the root of l w mult, and a test checks the scaling on the model). The units were separate instances until the CI time had to come down, and the joined form costs the simulator one device a side instead of one a unit. A start-up device, enabled by `on`, pulls the PMOS gate to ground while the sensed reference current is low and draws nothing in power-down. About 1 pF of MIM on taps 16 and 32 holds the string against the switches' charge when the code changes. `cir/vq_dac.sp` is written by `scripts/gen_dac_trees.py`, and a test checks that the two agree.
 
 Figures from `signoff sim signoff/modulator.toml BENCH --corner C`, with CI's three mismatch samples, the DAC and the balun as schematic and the polyphase and selector extracted:
 

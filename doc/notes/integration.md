@@ -11,10 +11,11 @@ Failures met while joining the blocks into `vq_core` and running them with the c
 | Trim steps of 2.75 degrees at ss_cold | The string DAC's PMOS bypass switches sit near 1.0 V with their gates at 0 V, about 0.2 V of overdrive at 1.62 V and -40 C, so their on-resistance changes with the code | Switches widened twelvefold, which still left 1.35 LSB at mid-scale. The strings were then replaced by binary-weighted PMOS units steered near vdd into one res_high_po load per output, so no switch works at mid-supply (bias, DAC and selector notes) |
 | The wake bench's calibrated tap skew read 6 to 7 degrees at tt while the output's I/Q skew was under 1 degree | The skew was read during the first symbol, and the selected tap carries the follower's load, which moves its phase by several degrees | Read from idle taps: first t90 against t0 while 180 was sent and t270 against t180 while 0 was sent, which still read 0.75 degrees high at ss_hot (sample 1), because the selected tap's pair partner shares its tail and moves by 0.4 to 0.8 degrees. Each tap is now read while neither it nor its partner is sent (t0 and t180 during 90 and 270, t90 and t270 during 0 and 180), the carrier being coherent over the record |
 | Wake runs at ss_hot and ss_cold stopped at the bench's 30 minute limit | The extracted netlists held one device a finger (350 devices), which doubled a run's time against the schematic, and twelve runs shared eight cores | Wider fingers in the tails, the pairs and the follower sink (194 devices), and no more wake runs at once than cores |
+| CI did not finish within two hours on a slower host, and eleven of eighteen wake runs ran past the wake bench's 30 minute time-out | Magic's extraction still writes each finger as its own device (62 in the polyphase, 71 in the selector), and every one of them carries the carrier, while the string DAC's static switches cost next to nothing (a scratch run with its 124 tree switches removed took as long as with them); and each detector run spent 600 of its 920 ns on the comparator's threshold, a figure that no row reads | `make extracted` joins each transistor's parallel fingers into one instance with m and mult (16 and 47 instances), which the configurations simulate as the project's extraction; the threshold run is its own bench (`make threshold`), left out of CI |
 
 ## Loop error per corner
 
-Terms of the calibrated phase error in degrees, over CI's three mismatch samples and the sample without mismatch, from the sign-off run of this circuit (`signoff run signoff/modulator.toml`, polyphase and selector extracted, other blocks schematic). The detector terms come from the detector bench, the separations from the openloop bench at code 10000, the step from the trim bench and the result from the wake bench.
+Terms of the calibrated phase error in degrees, over CI's three mismatch samples and the sample without mismatch, from a sign-off run of this circuit (`signoff run signoff/modulator.toml`, polyphase and selector extracted, other blocks schematic) made before the drawn blocks' fingers and the DAC reference's units were joined. Joining them leaves the figures without mismatch as they were, but it changes the order of the mismatch draws, so the three samples of later runs are other draws than the ones in this table. The detector terms come from the detector bench, the separations from the openloop bench at code 10000, the step from the trim bench and the result from the wake bench.
 
 | Term | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -31,7 +32,16 @@ The separations dominate. They come from common mode at the taps (the balun's im
 
 ## Simulation time
 
-A wake run (1.31 us of transient at a 16.4 ps step cap, the logic in d_cosim) took about 830 s of wall time at tt in the sign-off run above, with eight ngspice runs sharing the eight cores, and 767 to 968 s over the four corners. About half of it is the extracted netlists and the string DAC's 62 switches: a 100 ns slice of the same run took 25 s with the drawn blocks extracted and 20 s with them as schematics. A later measurement of CPU time, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0` (the run at 2.44 GHz and the two band-edge runs, in parallel, while five other ngspice runs shared the eight cores), read 4037 s of user time for the three runs, about 22 CPU minutes a run, against the 8 minutes aimed at. `lscpu` reports eight cores of one thread each. Why the CPU time of a run grows when every core is busy was not found, and the run was not measured on an idle machine.
+A wake run is 1.31 us of transient at a 16.4 ps step cap, about 85,000 time points at three Newton iterations each, with the logic in d_cosim. The kit's transistor model is evaluated at every iteration for every transistor, busy or static, so a run's cost follows its transistor count more than its activity. Wall and CPU times on this machine move by a factor of up to 1.8 with the load on the other cores, so the costs below are instruction counts from `valgrind --tool=callgrind` on scratch copies of the wake deck at tt, taken as the difference between a 15 ns and a 5 ns run so that parsing and the operating point drop out.
+
+| Wake deck at tt | Transistors | Instructions per 10 ns of transient |
+|---|---|---|
+| drawn blocks finger by finger, as Magic writes them | 433 | 10.65 G |
+| each transistor's fingers joined (m and mult) | 363 | 9.25 G |
+| the same with the DAC's 124 tree switches taken out (scratch only, no longer a circuit) | 239 | 6.02 G |
+| the same with the extracted coupling capacitors taken out (scratch only) | 363 | 8.97 G |
+
+The static tree switches alone cost a third of a run, while the 383 extracted coupling capacitors cost 3 %. The fingers are now joined (`make extracted`) and so are the DAC reference's matched units, which leaves 326 transistors. With the fingers joined, the wake run at tt and its two band-edge runs read the same figures as finger by finger (calibrated phase error 3.038 against 3.04 degrees, 2.947 and 3.048 at the band edges against 2.948 and 3.048, output -15.74 dBm), and took 2497 s of user time for the three with four other processes on the eight cores, about 14 CPU minutes a run, against the 8 aimed at. The trees are the next lever, and no smaller tree that keeps the string and its complementary taps was found. The detector bench no longer runs the comparator's threshold in the loop, which took 600 of its 920 ns and which no row reads (`make threshold`).
 
 ## Trim bench against a steady state
 
