@@ -107,11 +107,29 @@ dac-step: rtl layout extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, each to its own verdict
+# every configuration in signoff/, each to its own verdict; the drawn blocks' own configurations
+# run on two cores beside the modulator, whose last runs leave most cores idle
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/modulator.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+SIDE_CORES ?= 2
 
 signoff: rtl layout extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@rm -f $(SIDE_CONFIGS:signoff/%.toml=build/logs/%.log) $(SIDE_CONFIGS:signoff/%.toml=build/logs/%.status)
+	@status=0; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run -j $(SIDE_CORES) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"

@@ -17,27 +17,27 @@ vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, har
 
 ## Results
 
-Every figure below is from one `signoff run signoff/modulator.toml` on this machine, with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only) and the other blocks as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
+Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/run` on this machine (commit bd0c429), with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only, each transistor's fingers joined) and the other blocks as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Result, worst case | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Phase error after calibration, with mismatch | at most 5 deg | 4.73 deg | ss_cold, mismatch sample 3 | wake | met |
-| Phase error with the code held at 10000 (reported beside it) | | 6.59 deg | over 12 runs | openloop | stretch |
+| Phase error after calibration, with mismatch | at most 5 deg | 5.45 deg (5.22 at ss_hot) | ss_cold, mismatch sample 3 | wake | open |
+| Phase error with the code held at 10000 (reported beside it) | | 6.11 deg | tt, mismatch sample 1 | openloop | stretch |
 | Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 3.05 deg | tt, 2.48 GHz | wake | stretch, missed |
-| Phase error at typical, with mismatch | at most 2 deg | 4.02 deg | tt, mismatch sample 3 | wake | stretch, missed |
+| Phase error at typical, with mismatch | at most 2 deg | 4.54 deg | tt, mismatch sample 3 | wake | stretch, missed |
 | Amplitude imbalance | at most 1.5 dB | 1.35 dB | ss_cold | wake | met |
 | Output power, smallest symbol | at least -15 dBm | -18.44 dBm (-15.74 at tt, -12.11 at ff_cold) | ss_hot | wake | open |
 | S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.6 dB | ff_cold | s22 | met |
 | Enable to done, output within 1 dB | at most 1.2 us | 1.001 us | ss_cold | wake | met |
 | Active power, typical | at most 36 mW | 30.7 mW | tt | wake | met |
 | Power-down current, 105 C, 1.98 V | at most 5 uA | 4.28 uA | ff process | pd | met |
-| Trim authority, each way from 10000 | at least 8 deg | 8.90 deg | ss_hot, mismatch sample 3 | trim | met |
-| Largest trim step | at most 1 deg | 0.86 deg | ss_cold, mismatch sample 1 | trim | met |
+| Trim authority, each way from 10000 | at least 8 deg | 8.91 deg | ss_hot, mismatch sample 1 | trim | met |
+| Largest trim step | at most 1 deg | 0.85 deg | ss_cold, mismatch sample 1 | trim | met |
 | Detector gain | at least 3 mV/deg | 2.43 mV/deg (2.89 at tt) | ss_hot | detector | open |
-| Detector null at the taps (project row) | at most 0.5 deg | 0.88 deg (0.35 elsewhere) | ff_cold, mismatch sample 3 | detector | open |
+| Detector null at the taps (project row) | at most 0.5 deg | 0.92 deg (0.43 elsewhere) | ff_cold, mismatch sample 2 | detector | open |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.50 mV | tt | offset | met |
 | Calibrates and sends all four symbols | 1 | 1 at every corner and sample | | wake | met |
-| Reference start-up from en, with mismatch | at most 320 ns | 292 ns | ss_cold, mismatch sample 2 | startup | met |
+| Reference start-up from en, with mismatch | at most 320 ns | 293 ns | ss_cold, mismatch sample 1 | startup | met |
 | Model against transistors | at most 1.5 deg | | | | not built |
 | Logic bench failures | 0 | 0 | | cal_bench | met |
 | Unknown outputs after reset | 0 | 0 | | cal_reset | met |
@@ -45,11 +45,13 @@ Every figure below is from one `signoff run signoff/modulator.toml` on this mach
 | Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
 | Area of vq_polyphase and of vq_selector | | 29313 and 24245 um2 | bounding boxes | lvs | printed |
 
-The drawn blocks have configurations of their own. `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS on the committed layout with -14.8 dB at ff_cold, with 514 ohm tap sources; with the 343 ohm of the present pair loads the bench reads -14.4 dB at ff_cold (`signoff sim`). `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) ends in SIGNOFF PASS with 8.99 deg at ss_hot, extracted.
+The calibrated phase error met its limit at 4.73 deg in the previous sign-off run, on other mismatch draws of the same circuit. Joining the drawn blocks' fingers and the DAC reference's units for simulation speed changed the order of the draws (the figures without mismatch moved by less than 0.002 deg), and the third sample now reads 5.45 deg at ss_cold and 5.22 deg at ss_hot, so the row is open in `signoff/pending`. Most of it is the opposite-symbol separations at rf_out, which the trim cannot reach (RF chain notes).
+
+The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.99 deg at ss_hot, extracted.
 
 Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
 
-A wake run at tt took 4037 s of user time for its three runs (2.44 GHz and the two band edges, `/usr/bin/time -v signoff sim signoff/modulator.toml wake --corner tt --samples 0`, with other ngspice runs on the remaining cores), about 22 CPU minutes a run (ngspice 45, one thread, 1.31 us of transient at a 16.4 ps step cap), against the 8 minutes aimed at. The whole `.ci/run` in a clean clone with an empty HOME took 5835 s of wall time (97 minutes) and 619 CPU minutes on this machine's 8 cores, against the 40 minutes aimed at, and ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the polyphase and the selector. The wake runs are most of it. A later `.ci/run` of the same circuits on a slower host of the same kind took 9060 s (151 minutes) and 847 CPU minutes: there the wake runs took 26 to 29 minutes with eight runs sharing the cores, and eleven of the eighteen ran past the bench's time-out of 30 minutes, so the models configuration ended SIGNOFF FAIL for want of figures, and its planted comparator fault could not be judged (the row it fails gave no value without the fault either); the polyphase and the selector ended SIGNOFF PASS. The wake bench's time-out is now 60 minutes; no whole CI run has been made with it yet.
+A wake run is 1.31 us of transient at a 16.4 ps step cap (ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). Joining each drawn transistor's fingers and the DAC reference's units brought the wake deck from 433 to 326 transistors, and the detector bench no longer runs the comparator's threshold, which no row reads. The `.ci/run` on commit bd0c429, in a clean clone with an empty HOME, took 4908 s of wall time (82 minutes) and 451 CPU minutes on this machine's 8 cores, against 5835 s and 619 CPU minutes, and 9060 s and 847 CPU minutes, for the circuit finger by finger in two earlier runs on other hosts of the same kind, and against the 40 minutes aimed at. Its wake runs took 14 to 16 minutes with eight sharing the cores, the bench's time-out being 60 minutes. Most of the wall time is wake runs, and the last 30 minutes leave most cores idle: the two band-edge wake runs start after every other bench, and the planted comparator fault reruns a wake run alone. The polyphase and selector configurations, four minutes after the models configuration in that run, now run beside it on two cores. The models configuration ended SIGNOFF FAIL in that run, on the calibrated phase error (open since), and the polyphase and the selector SIGNOFF PASS.
 
 The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are from the first circuit, in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 

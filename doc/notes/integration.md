@@ -15,20 +15,20 @@ Failures met while joining the blocks into `vq_core` and running them with the c
 
 ## Loop error per corner
 
-Terms of the calibrated phase error in degrees, over CI's three mismatch samples and the sample without mismatch, from a sign-off run of this circuit (`signoff run signoff/modulator.toml`, polyphase and selector extracted, other blocks schematic) made before the drawn blocks' fingers and the DAC reference's units were joined. Joining them leaves the figures without mismatch as they were, but it changes the order of the mismatch draws, so the three samples of later runs are other draws than the ones in this table. The detector terms come from the detector bench, the separations from the openloop bench at code 10000, the step from the trim bench and the result from the wake bench.
+Terms of the calibrated phase error in degrees, over CI's three mismatch samples and the sample without mismatch, from the sign-off run in `.ci/run` on commit bd0c429 (`signoff run signoff/modulator.toml`, polyphase and selector extracted with each transistor's fingers joined, other blocks schematic) and, for the comparator's threshold, from `make threshold` on the same commit, whose detector gains equal CI's sample by sample, so the draws are the same. The detector terms come from the detector and threshold benches, the separations from the openloop bench at code 10000 (samples only), the step from the trim bench (samples only) and the result from the wake bench. An earlier sign-off run, before the fingers and the DAC reference's units were joined, drew other samples and read 2.99 to 4.02, 3.73 to 4.16, 3.93 to 4.73 and 1.72 to 2.75 degrees for the calibrated error.
 
 | Term | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| detector null, signed | 0.8 | -0.35 to -0.27 | +0.17 to +0.27 | -0.08 to +0.01 | -0.88 to -0.77 |
-| comparator threshold in the loop, over the gain | 0.9 | -0.72 to +0.20 | -1.28 to -0.07 | -0.51 to -0.05 | -0.60 to +0.06 |
-| skew where the loop settles (the two above) | | -1.05 to -0.14 | -1.11 to +0.14 | -0.55 to -0.08 | -1.48 to -0.80 |
-| code quantisation, largest step | 0.9 | 0.74 to 0.77 | 0.67 to 0.70 | 0.82 to 0.86 | 0.81 to 0.84 |
-| 0/180 separation at rf_out, off 180 | 0.5 | 3.11 to 3.76 | 1.48 to 1.95 | 1.42 to 2.17 | 2.02 to 2.71 |
-| 90/270 separation at rf_out, off 180 | 0.5 | 1.76 to 2.57 | 2.49 to 4.09 | 2.35 to 3.98 | -0.89 to -0.27 |
-| detector gain, mV/deg | 4 to 5 | 2.79 to 3.09 | 2.39 to 2.49 | 2.99 to 3.19 | 3.42 to 3.87 |
-| calibrated phase error (wake) | 3.75 | 2.99 to 4.02 | 3.73 to 4.16 | 3.93 to 4.73 | 1.72 to 2.75 |
+| detector null, signed | 0.8 | -0.43 to -0.19 | +0.11 to +0.39 | -0.12 to +0.08 | -0.92 to -0.69 |
+| comparator threshold in the loop, over the gain | 0.9 | -0.22 to +0.20 | -0.09 to +0.51 | -0.43 to +0.35 | -0.20 to +0.34 |
+| skew where the loop settles (the two above) | | -0.65 to -0.11 | +0.01 to +0.73 | -0.35 to +0.35 | -1.12 to -0.51 |
+| code quantisation, largest step | 0.9 | 0.74 to 0.75 | 0.69 to 0.70 | 0.83 to 0.85 | 0.81 to 0.82 |
+| 0/180 separation at rf_out, off 180 | 0.5 | 2.69 to 3.44 | 0.88 to 1.64 | 0.96 to 1.91 | 2.05 to 2.48 |
+| 90/270 separation at rf_out, off 180 | 0.5 | 1.62 to 1.96 | 1.90 to 3.81 | 1.83 to 3.46 | -0.94 to -0.68 |
+| detector gain, mV/deg | 4 to 5 | 2.80 to 3.07 | 2.41 to 2.48 | 3.01 to 3.18 | 3.44 to 3.87 |
+| calibrated phase error (wake) | 3.75 | 3.04 to 4.54 | 3.56 to 5.22 * | 4.03 to 5.45 * | 1.57 to 3.03 |
 
-The separations dominate. They come from common mode at the taps (the balun's imbalance and its second harmonics) and from the follower, and the trim cannot reach them. The decision noise, the low-pass ripple and the selector's loading differences were not measured apart.
+The asterisks mark the third mismatch sample at ss_hot and ss_cold, which misses the limit of 5 degrees (5.22 and 5.45). After the search the separations of that sample at ss_cold read 3.4 and 5.5 degrees at rf_out, more than the openloop bench's 1.9 and 3.4 at code 10000. The wake bench differs from the openloop bench in its code and in its start from power-down, and which of the two moves the separations was not run apart. The separations dominate. They come from common mode at the taps (the balun's imbalance and its second harmonics) and from the follower, and the trim cannot reach them. The decision noise, the low-pass ripple and the selector's loading differences were not measured apart.
 
 ## Simulation time
 

@@ -48,20 +48,20 @@ At a flat 14 mV per code the authority is 8.4 degrees at ss_hot and the largest 
 
 ## Second circuit: balance, separations and output power
 
-The openloop bench prints, at every corner and mismatch sample, the balun's balance under the full carrier (bn against bp, amplitude ratio in dB and phase off 180 degrees), the 0/180 and 90/270 separations less 180 degrees and the common-mode share, at rf_out and at the taps. Figures from the sign-off run of this circuit (`signoff run signoff/modulator.toml`, openloop bench at code 10000, polyphase and selector extracted), over CI's three samples:
+The openloop bench prints, at every corner and mismatch sample, the balun's balance under the full carrier (bn against bp, amplitude ratio in dB and phase off 180 degrees), the 0/180 and 90/270 separations less 180 degrees and the common-mode share, at rf_out and at the taps. Figures from the sign-off run in `.ci/run` on commit bd0c429 (`signoff run signoff/modulator.toml`, openloop bench at code 10000, polyphase and selector extracted with each transistor's fingers joined), over CI's three samples:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| balun ratio, dB | 1.82 to 2.39 | -0.04 to 0.61 | 0.50 to 1.21 | 1.99 to 2.62 |
-| balun phase off 180, deg | -2.57 to -1.48 | 0.81 to 1.87 | -0.24 to 1.34 | -5.53 to -4.55 |
-| separation 0/180 at rf_out, deg | 3.11 to 3.76 | 1.48 to 1.95 | 1.42 to 2.17 | 2.02 to 2.71 |
-| separation 90/270 at rf_out, deg | 1.76 to 2.57 | 2.49 to 4.09 | 2.35 to 3.98 | -0.89 to -0.27 |
-| common-mode share at rf_out, % | 4.0 to 5.0 | 2.5 to 4.1 | 2.9 to 4.9 | 2.1 to 2.9 |
-| separation 0/180 at the taps, deg | 1.86 to 2.35 | -0.03 to 0.97 | 0.83 to 2.13 | 1.72 to 2.21 |
-| separation 90/270 at the taps, deg | 1.52 to 2.10 | -0.53 to 1.24 | 0.45 to 1.83 | -0.14 to 0.32 |
-| common-mode share at the taps, % | 2.3 to 3.1 | 0.5 to 1.7 | 1.4 to 3.1 | 1.6 to 2.0 |
-| idle tap amplitude, smallest, mV | 203 to 222 | 170 to 178 | 209 to 224 | 251 to 282 |
-| output power, dBm | -15.6 to -14.8 | -18.6 to -18.2 | -15.4 to -14.8 | -12.3 to -11.2 |
+| balun ratio, dB | 1.82 to 2.40 | -0.04 to 0.60 | 0.50 to 1.21 | 1.99 to 2.63 |
+| balun phase off 180, deg | -2.58 to -1.48 | 0.79 to 1.87 | -0.27 to 1.34 | -5.54 to -4.56 |
+| separation 0/180 at rf_out, deg | 2.69 to 3.44 | 0.88 to 1.64 | 0.96 to 1.91 | 2.05 to 2.48 |
+| separation 90/270 at rf_out, deg | 1.62 to 1.96 | 1.90 to 3.81 | 1.83 to 3.46 | -0.94 to -0.68 |
+| common-mode share at rf_out, % | 4.1 to 4.4 | 2.3 to 3.8 | 2.8 to 4.5 | 2.3 to 2.6 |
+| separation 0/180 at the taps, deg | 1.80 to 2.18 | 0.18 to 0.80 | 1.02 to 2.00 | 1.81 to 2.09 |
+| separation 90/270 at the taps, deg | 1.35 to 1.72 | -0.74 to 1.31 | 0.30 to 1.97 | -0.31 to -0.02 |
+| common-mode share at the taps, % | 2.6 to 2.7 | 0.5 to 1.8 | 1.6 to 3.0 | 1.8 to 2.0 |
+| idle tap amplitude, smallest, mV | 204 to 222 | 171 to 177 | 210 to 224 | 252 to 281 |
+| output power, dBm | -15.6 to -14.8 | -18.5 to -18.2 | -15.4 to -14.8 | -12.2 to -11.2 |
 
 Nearly every figure misses its budget (0.3 dB and 1 degree for the balun, 0.5 degrees and 0.4 % at rf_out, -13 dBm at ss_hot). Only the balun comes near its balance at ss_hot and ss_cold.
 
