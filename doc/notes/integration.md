@@ -11,7 +11,7 @@ Failures met while joining the blocks into `vq_core` and running them with the c
 | Trim steps of 2.75 degrees at ss_cold | The string DAC's PMOS bypass switches sit near 1.0 V with their gates at 0 V, about 0.2 V of overdrive at 1.62 V and -40 C, so their on-resistance changes with the code | Switches widened twelvefold, which still left 1.35 LSB at mid-scale. The strings were then replaced by binary-weighted PMOS units steered near vdd into one res_high_po load per output, so no switch works at mid-supply (bias, DAC and selector notes) |
 | The wake bench's calibrated tap skew read 6 to 7 degrees at tt while the output's I/Q skew was under 1 degree | The skew was read during the first symbol, and the selected tap carries the follower's load, which moves its phase by several degrees | Read from idle taps: first t90 against t0 while 180 was sent and t270 against t180 while 0 was sent, which still read 0.75 degrees high at ss_hot (sample 1), because the selected tap's pair partner shares its tail and moves by 0.4 to 0.8 degrees. Each tap is now read while neither it nor its partner is sent (t0 and t180 during 90 and 270, t90 and t270 during 0 and 180), the carrier being coherent over the record |
 | Wake runs at ss_hot and ss_cold stopped at the bench's 30 minute limit | The extracted netlists held one device a finger (350 devices), which doubled a run's time against the schematic, and twelve runs shared eight cores | Wider fingers in the tails, the pairs and the follower sink (194 devices), and no more wake runs at once than cores |
-| CI did not finish within two hours on a slower host, and eleven of eighteen wake runs ran past the wake bench's 30 minute time-out | Magic's extraction still writes each finger as its own device (62 in the polyphase, 71 in the selector), and every one of them carries the carrier, while the string DAC's static switches cost next to nothing (a scratch run with its 124 tree switches removed took as long as with them); and each detector run spent 600 of its 920 ns on the comparator's threshold, a figure that no row reads | `make extracted` joins each transistor's parallel fingers into one instance with m and mult (16 and 47 instances), which the configurations simulate as the project's extraction; the threshold run is its own bench (`make threshold`), left out of CI |
+| CI did not finish within two hours on a slower host, and eleven of eighteen wake runs ran past the wake bench's 30 minute time-out | The kit's transistor model is evaluated for every transistor at every iteration, static or not, and the wake deck held 433: Magic's extraction writes each finger as its own device (62 in the polyphase, 71 in the selector), the DAC reference was drawn unit by unit, and the DAC's two trees hold 124 switches (Simulation time, below). Each detector run also spent 600 of its 920 ns on the comparator's threshold, a figure that no row reads | `make extracted` joins each transistor's parallel fingers into one instance with m and mult (16 and 47 instances), which the configurations simulate as the project's extraction, and the DAC reference's units are joined the same way (326 transistors). The threshold run is its own bench (`make threshold`), left out of CI. The trees are unchanged |
 
 ## Loop error per corner
 
@@ -41,7 +41,7 @@ A wake run is 1.31 us of transient at a 16.4 ps step cap, about 85,000 time poin
 | the same with the DAC's 124 tree switches taken out (scratch only, no longer a circuit) | 239 | 6.02 G |
 | the same with the extracted coupling capacitors taken out (scratch only) | 363 | 8.97 G |
 
-The static tree switches alone cost a third of a run, while the 383 extracted coupling capacitors cost 3 %. The fingers are now joined (`make extracted`) and so are the DAC reference's matched units, which leaves 326 transistors. With the fingers joined, the wake run at tt and its two band-edge runs read the same figures as finger by finger (calibrated phase error 3.038 against 3.04 degrees, 2.947 and 3.048 at the band edges against 2.948 and 3.048, output -15.74 dBm), and took 2497 s of user time for the three with four other processes on the eight cores, about 14 CPU minutes a run, against the 8 aimed at. The trees are the next lever, and no smaller tree that keeps the string and its complementary taps was found. The detector bench no longer runs the comparator's threshold in the loop, which took 600 of its 920 ns and which no row reads (`make threshold`).
+The static tree switches alone cost a third of a run, while the 383 extracted coupling capacitors cost 3 %. The fingers are now joined (`make extracted`) and so are the DAC reference's matched units, which leaves 326 transistors. With the fingers joined, the wake run at tt and its two band-edge runs read the same figures as finger by finger (calibrated phase error 3.038 against 3.04 degrees, 2.947 and 3.048 at the band edges against 2.948 and 3.048, output -15.74 dBm), and took 2497 s of user time for the three while other scratch runs shared the eight cores, about 14 CPU minutes a run, against the 8 aimed at. The trees are the next lever. A first level of four-way switches on a shared two-to-four decoder would save about 16 of their 124 devices and was not pursued. The detector bench no longer runs the comparator's threshold in the loop, which took 600 of its 920 ns and which no row reads (`make threshold`).
 
 ## Trim bench against a steady state
 
