@@ -23,7 +23,7 @@ build/gds/%.gds: layout/%.py layout/vq_layout.py
 # the netlist that the configurations simulate (their extracted keys)
 extracted: $(LAYOUT_CELLS:%=build/merged/%.spice)
 
-build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+build/merged/%.spice: build/gds/%.gds cir/%.sp scripts/merge_fingers.py
 	signoff extract layout/extract.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
@@ -78,7 +78,7 @@ threshold: rtl layout extracted
 	signoff sim signoff/modulator.toml threshold --corner $(SIGNOFF_CORNERS) --samples 3 --out build/threshold/samples
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := openloop trim detector offset s22 startup
+CROSSING_BENCHES := openloop trim threshold offset s22 startup
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_high_supply ss_hot_rc_low ff_cold_rc_high
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
@@ -108,7 +108,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each to its own verdict; the drawn blocks' own configurations
-# run on two cores beside the modulator, whose last runs leave most cores idle
+# run on two cores beside the modulator rather than after it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/modulator.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))

@@ -104,7 +104,7 @@ Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the
 | `layout/` | klayout.db scripts of the drawn blocks, `vq_polyphase.py` and `vq_selector.py`, and their shape library `vq_layout.py` |
 | `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
 | `tb/` | self-checking logic bench around a detector model, and the reset test |
-| `bench/` | ngspice benches of the sign-off rows, `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim and DAC step benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells and code steps |
+| `bench/` | ngspice benches of the sign-off rows, `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim and DAC step benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells, code steps and the detector decks' shared circuit |
 | `meas/vq_measure.py` | phase, amplitude, power and ready time from the benches' transients |
 | `scripts/` | the logic's stock OpenROAD flow, its Liberty leakage estimate, the DAC netlist generator, and `merge_fingers.py`, which joins the parallel fingers of Magic's extraction (`make extracted`, into `build/merged/`, the netlists that every configuration simulates) |
 | `flow/` | the flow's configuration and constraints |

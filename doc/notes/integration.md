@@ -66,7 +66,7 @@ The two agree within 0.2 degrees on every figure. The stepping bench reads the l
 | ss, 105 C, 1.62 V, res and cap low | -19.8 * | 4.60, 2.77 | 5.5 | 146 | 26.6 | 7.00 *, 0.56 | 1.92 *, -0.23 | 0.06 | -15.5 | 199 |
 | ff, -40 C, 1.98 V, res and cap high | -10.3 | 1.14, 1.29 | 3.0 | 324 | 35.6 | 12.03, 0.95 | 4.57, -0.06 | 0.04 | -17.3 | 254 |
 
-The output power is read by the openloop bench at code 10000, not after a search. Every block kept working at every crossing: the reference started, the comparator decided in the offset bench and in the detector bench's threshold run, and every bench's figures were readable.
+The output power is read by the openloop bench at code 10000, not after a search. Every block kept working at every crossing: the reference started, the comparator decided in the offset bench and in the detector bench's threshold run, and every bench's figures were readable. The detector bench held its threshold run then. Since the threshold run became a bench of its own, `make crossings` runs that bench (the two gain runs and the threshold run) in place of the detector bench, so the crossings keep the comparator in the loop.
 
 Against the specification's limits, the output power misses at the three hot crossings and the detector gain at the same three, as they do at ss_hot (both rows stand in `signoff/pending`). The trim authority misses at ss, 105 C, 1.62 V with res and cap low: 7.0 degrees against 8, because the DAC's step follows absolute temperature and not the polyphase resistance (bias, DAC and selector notes). At ff, -40 C, 1.98 V with res and cap high the same cause gives 12.0 degrees and a largest step of 0.95 degrees, close to its limit of 1. This miss was not mended and stands in `signoff/pending`. The active power reaches 36.2 mW at ss, -40 C and 1.98 V, against the 36 mW that the specification states at tt only. The detector null at ss, -40 C, 1.98 V (0.50 degrees) sits at the project's 0.5 degree row.
 
