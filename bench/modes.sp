@@ -49,7 +49,10 @@ rload rf_out 0 50
 * gear, because trapezoidal integration stops with a timestep too small at the balun's input
 * when the core turns off with the carrier still driving it
 .option method=gear
-.tran 20p 5500n 0 {1/(25*fc)}
+* step cap 1/(24 fc), about 24 points a carrier cycle: with the terminated balun, runs at 1/(25 fc)
+* stopped with a timestep too small at the clock edge after the search's last decision
+* (integration notes)
+.tran 20p 5500n 0 {1/(24*fc)}
 
 .control
 run

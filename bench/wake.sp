@@ -46,7 +46,10 @@ rload rf_out 0 50
 .save v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz) i(vsupply)
 .save v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270)
-.tran 20p 1310n 0 {1/(25*fc)}
+* step cap 1/(24 fc), about 24 points a carrier cycle: with the terminated balun, runs at 1/(25 fc)
+* stopped with a timestep too small at the clock edge after the search's last decision
+* (integration notes)
+.tran 20p 1310n 0 {1/(24*fc)}
 
 .control
 run

@@ -2,23 +2,40 @@
 * input coupling
 xcin rf_in in sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; 7.2 pF, 9 ohm at 2.44 GHz in series with the match
 
+* termination
+* The matched input swings 178 mV, so a common gate that carried the whole input current cut off on
+* every cycle. Half the current goes into this resistor, and the common gate needs only 10 mS, which
+* it keeps at 2.2 mA without cutting off. The resistor also sets the common gate's source level.
+xrt1 in vss vss sky130_fd_pr__res_high_po w=5.73 l=2.5 ; 214 ohm, two in parallel
+xrt2 in vss vss sky130_fd_pr__res_high_po w=5.73 l=2.5
+
+* gate bias: 100 uA into a 1/22 replica of the common gate over 22 times its source resistance
+xmr pref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 100 uA
+xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pmos mirror turns it round
+xpm repl pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep repl repl rep_s vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.264 as=0.264 pd=2.4 ps=2.4 ; common gate / 22
+xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=4.0 ; 2.4 kohm, 22 times the termination
+xcrep repl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+
 * common gate
-xcg cg_d cg_g in vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; gm plus gmb near 18 mS at 1.5 mA for the 50 ohm match
-xcg_tail in nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.5 mA
-xrcg vdd cg_d vss sky130_fd_pr__res_high_po w=5.73 l=3.2 ; 242 ohm, gain near 4
-xcgx cg_d vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, delays this branch to match the common source
-* the gate sits at the drain's own dc level, so the device keeps a vgs of drain-source headroom and no divider is needed
-xrgt cg_d cg_g vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 47 kohm, no dc current
+xcg cg_d cg_g in vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 mS with body effect at 2.2 mA, 0.8 of its current swings
+xrgt repl cg_g vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 kohm, no dc current
 xcgg cg_g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, ac ground for the gate
+xrcg vdd cg_d vss sky130_fd_pr__res_high_po w=5.73 l=2.26 ; 200 ohm, 0.44 V at 2.2 mA leaves the drain above the gate's reach at 1.62 V
+xcgx cg_d vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 ; 30 fF, delays this branch to match the common source
 
 * common source
-* l=0.25 keeps the current within 10 percent of the l=0.5 mirror ratio over the corners, where l=0.15 varies twofold
-xrcf nbias cs_bias vss sky130_fd_pr__res_high_po w=0.35 l=10 ; keeps the carrier off nbias
-xccf cs_bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrcb cs_bias cs_g vss sky130_fd_pr__res_high_po w=0.35 l=10
-xccs in cs_g sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF against about 0.15 pF of gate
-xcs cs_d cs_g vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; about 1.6 mA
-xrcs vdd cs_d vss sky130_fd_pr__res_high_po w=5.73 l=3.6 ; 265 ohm, gain matched to the common gate
+* the same device on the same gate bias and source resistor carries the same current, so its gm
+* tracks the common gate's over the corners; its source resistor is bypassed
+xrcb repl cs_g vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 kohm
+xccs in cs_g sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF against about 0.05 pF of gate
+xcs cs_d cs_g cs_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as the common gate
+xrs1 cs_s vss vss sky130_fd_pr__res_high_po w=5.73 l=2.5 ; as the termination
+xrs2 cs_s vss vss sky130_fd_pr__res_high_po w=5.73 l=2.5
+xcs1 cs_s vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 15 pF in three, 4 ohm at 2.44 GHz; 5 pF left a corner-dependent phase
+xcs2 cs_s vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcs3 cs_s vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrcs vdd cs_d vss sky130_fd_pr__res_high_po w=5.73 l=3.44 ; 268 ohm: the common gate also has gmb, so 1.34 times its load
 
 * followers
 xfp vdd cg_d fol_p vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; wide for a low vgs, leaves swing above the tail

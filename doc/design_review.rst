@@ -238,14 +238,23 @@ runs.
    * - Id
      - Status
    * - R11
-     - Built. The null is within 0.3 degrees at tt, ss_hot and ss_cold, but 0.66 to 0.85 degrees
-       at ff_cold over CI's samples, because the taps' second and third harmonics there are not in
-       quadrature. Open in ``signoff/pending``.
+     - Built. With the first balun the null reached 0.92 degrees at ff_cold, where the taps'
+       harmonics are not in quadrature. With the terminated balun, whose outputs carry less second
+       harmonic, it reads at most 0.37 degrees at every corner over CI's samples (detector bench),
+       so ``detector_null`` is met.
    * - R12
-     - Open. The separations at rf_out stay 1 to 4 degrees off 180 over the corners.
+     - Improved, open against its budget. With the terminated balun the separations at rf_out stay
+       within 0.7 degrees of 180, except 90/270 at tt and ss_cold (up to 1.4 degrees), and the
+       common mode at rf_out within 1.34 %, against 0.5 degrees and 0.4 % (openloop bench, CI's
+       samples). Runs with a balanced sine in place of the balun and a filtered nbias showed that
+       the rest of the chain keeps the separations near zero (RF chain notes).
    * - R13
-     - Open. A terminated balun brought bp and bn within 0.4 dB and 1.1 degrees at tt, but its
-       second harmonics raised the taps' common mode, and at 1.62 V it clipped. Not kept.
+     - Built. A 107 ohm termination shares the input current, so the common gate needs 10 mS at
+       2.2 mA and neither side cuts off; the common source shares its gate bias and source
+       resistor. Under the carrier bp and bn are within 0.6 dB and 1.9 degrees over the corners and
+       CI's samples (openloop bench), against 0.3 dB and 1 degree, open at ss_hot, ss_cold
+       (amplitude) and ff_cold (phase). The output power fell by 1.4 to 1.8 dB. An earlier
+       terminated balun, with the common source fed half the input, clipped at 1.62 V.
    * - R14, R15, R18
      - Built. ``trim_authority`` and ``trim_step`` are met at every corner with the samples. The
        3-sigma spread of dV is 5.1 % at tt and 8.2 % at ss_cold, just over its 8 % budget (a second
@@ -268,6 +277,8 @@ runs.
        of the trim roads' wiring) reads a tree time constant of 1.0 and 1.1 ns on the two outputs,
        and the outputs settle within 1 % about 6 ns after the code edge.
    * - R22
-     - The balun was not changed, and the active power stays under 32 mW at tt.
+     - The terminated balun draws about 7.0 mA at tt, within its 8.8 mA. The active power at tt
+       reads 31.4 to 33.6 mW over CI's samples in the openloop bench, against the specification's
+       36 mW and the plan's 32 mW.
    * - R23
      - The loop error table in the integration notes sums the terms per corner.

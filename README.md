@@ -45,7 +45,7 @@ Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/
 | Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
 | Area of vq_polyphase and of vq_selector | | 29313 and 24245 um2 | bounding boxes | lvs | printed |
 
-The calibrated phase error met its limit at 4.73 deg in the previous sign-off run, on other mismatch draws of the same circuit. Joining the drawn blocks' fingers and the DAC reference's units for simulation speed changed the order of the draws (the figures without mismatch moved by less than 0.002 deg), and the third sample now reads 5.45 deg at ss_cold and 5.22 deg at ss_hot, so the row is open in `signoff/pending`. Most of it is the opposite-symbol separations at rf_out, which the trim cannot reach (RF chain notes).
+The table is from the first balun. The balun was then replaced by a terminated one (RF chain notes, Terminated balun), whose common gate shares the input current with a 107 ohm termination and so no longer cuts off under the carrier. Runs on this commit's circuit: the calibrated phase error read 0.98 to 2.47 deg at tt, 0.90 to 2.89 at ss_hot and 1.38 to 2.26 at ff_cold (wake decks that `signoff sim` writes for CI's samples 1 to 3, sample 2 at ff_cold not finished, run with ngspice outside signoff so that they could go in parallel) and 0.75 to 2.00 at ss_cold (the same decks at the earlier 1/(25 fc) step cap), against 4.03 to 5.45 with the first balun; the opposite-symbol separations at rf_out stay within 1.4 deg of 180 (openloop bench, `signoff sim`, CI's samples); the detector null reads at most 0.37 deg at every corner and sample (detector bench, `signoff sim`, CI's samples), so `detector_null` is met; and the output power fell by 1.4 to 1.8 dB to -19.6 to -20.0 dBm at ss_hot and the detector gain to 1.94 mV/deg there, both open in `signoff/pending`. The wake bench's step cap is now 1/(24 fc), because with the terminated balun most wake runs at 1/(25 fc) stopped with a timestep too small at the clock edge after the search's last decision (integration notes). The next sign-off run replaces the table.
 
 The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.99 deg at ss_hot, extracted.
 

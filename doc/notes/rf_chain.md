@@ -48,7 +48,7 @@ At a flat 14 mV per code the authority is 8.4 degrees at ss_hot and the largest 
 
 ## Second circuit: balance, separations and output power
 
-The openloop bench prints, at every corner and mismatch sample, the balun's balance under the full carrier (bn against bp, amplitude ratio in dB and phase off 180 degrees), the 0/180 and 90/270 separations less 180 degrees and the common-mode share, at rf_out and at the taps. Figures from the sign-off run in `.ci/run` on commit bd0c429 (`signoff run signoff/modulator.toml`, openloop bench at code 10000, polyphase and selector extracted with each transistor's fingers joined), over CI's three samples:
+This section describes the second circuit's first balun, which the terminated balun (next section) replaced. The openloop bench prints, at every corner and mismatch sample, the balun's balance under the full carrier (bn against bp, amplitude ratio in dB and phase off 180 degrees), the 0/180 and 90/270 separations less 180 degrees and the common-mode share, at rf_out and at the taps. Figures from the sign-off run in `.ci/run` on commit bd0c429 (`signoff run signoff/modulator.toml`, openloop bench at code 10000, polyphase and selector extracted with each transistor's fingers joined), over CI's three samples:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -76,6 +76,73 @@ At ss_hot, without mismatch and with the selector extracted, the openloop bench 
 | Balun with a 100 ohm termination to ground, common gate at w=20 and 2 mA, common source fed half the input through a capacitive divider, LVT followers (about 7 mA in all) | Balance within 0.36 dB and 1.1 degrees at tt, but the rf_out common-mode share rose to 4.4 to 8.8 % and the 90/270 separation to -5 to -7 degrees over the corners, and the output fell to -16.9 dBm at ss_hot | The taps' common mode comes mostly from second harmonics at bp and bn (7 to 13 %), which are common mode on both sides, not from the fundamental imbalance. At 1.62 V the follower level, the follower drop and the class-A drain swing do not fit together, so the ss_hot version clipped | Not kept. The first balun stays |
 | Pair tails at 2 mA with 514 ohm loads, after extraction | Output -15.9 to -15.0 dBm at tt and -18.8 to -18.3 at ss_hot | The selected tap's load through the selector pulls a high-impedance tap down | Tails at 3 mA with 343 ohm loads: +0.5 dB at both corners and 2.3 mW more. The tap separations grew by about 0.6 degrees at tt and fell at ss_hot, as the larger tail capacitance passes more common mode |
 | Gate-bias replica at the pairs' current density (w=2.7 in place of w=6) and its foot resistor at l=5 in place of l=2.5, to lift the tail node out of triode | With the polyphase as schematic (openloop bench, ss_hot, no mismatch, scratch configuration) the output stayed at -15.74 dBm against -15.75, while the supply rose by 0.55 mA; the 0/180 separation at rf_out grew from 0.77 to 1.74 degrees and the 90/270 one fell from 2.69 to 1.23 | In `.op` of the polyphase alone the tail node sits at 0.19 V at ss_hot (0.17 to 0.35 V over the corners), so each pair draws about 2.4 mA of its 3 mA; the new bias lifts it to 0.29 V and 2.75 mA, but the tap swing is set by the gate drive and the loads, not by the tail current | Not kept |
+
+## Terminated balun
+
+### Where the separations came from
+
+Scratch runs of the openloop deck that `signoff sim` writes, at each corner without mismatch, with the symbols sent after 255 ns so that the coupling networks have settled, and with one part at a time replaced (polyphase and selector extracted; ideal sources only in these scratch decks):
+
+| Polyphase drive and bias, tt | 0/180 and 90/270 at rf_out, off 180 (deg) | Common mode at rf_out (%) |
+|---|---|---|
+| first balun | 3.48, 2.30 | 4.20 |
+| the first balun's follower difference, its common mode taken out | 2.11, 1.41 | 2.85 |
+| a pure balanced sine, the first balun still running on the carrier | 4.30, -2.46 | 4.41 |
+| the same sine, the pair tails and the follower sink fed from nbias through 10 kohm and 1.8 pF | -0.50, 0.06 | 0.23 |
+| first balun with the same nbias filters, its own tails filtered too | 0.51, 3.75 | 3.51 |
+| terminated balun (below), no filters | -0.34, 0.97 | 0.94 |
+| terminated balun with the nbias filters | -0.50, 0.33 | 0.40 |
+
+The polyphase, the pairs, the selector and the detector keep the separations near zero when they are driven by a balanced sine and fed a clean bias. The first balun spoiled them in two ways: with its imbalance and its distortion, which remained after its common mode was taken out (its second harmonic differed between bp and bn), and with the carrier on nbias (0.65 to 2.6 mV at the carrier over the corners), which every tail in the polyphase and selector shares. Moving the first balun's own tails to a filtered node did not lower that ripple (1.41 against 1.30 mV at tt), so it was not traced to one device, and filtering nbias into the polyphase and selector did not mend the first balun. With a linear balun the filters move the 90/270 separation by about 0.6 degrees at tt and the other way at ss_hot (0.23 against 1.60 degrees), so they were not kept.
+
+### Circuit
+
+The matched input swings 178 mV. A common gate that carries all of the input current (3.6 mA peak) cuts off on every cycle unless its bias exceeds that, and a bias above 3.6 mA does not fit under 1.62 V with the drain swing that the balun needs. The third balun shares the input current with a 107 ohm res_high_po termination, so the common gate needs only about 10 mS with its body effect and carries 2.2 mA, of which about 0.8 swings. The termination also sets the common gate's source level (0.24 V), so no mirror device sits on the input. The common gate's gate comes from a 1/22 replica over 22 times the termination, fed 100 uA through a PMOS mirror from nbias.
+
+The common source is the same device on the same gate bias with the same source resistor, bypassed by 15 pF, so it carries the same current and its gm tracks the common gate's gm over process and temperature. Its load is 1.34 times the common gate's (268 against 200 ohm), because the common gate also has the body effect's gmb and the bypass leaves a little degeneration. A 30 fF capacitor on the common gate's drain matches the two branches' phases. Unlike the terminated balun tried in the second circuit (its failed versions), which fed the common source half the input through a capacitive divider and used LVT followers, the common source here sees the whole input on its gate and shares the common gate's bias, and the followers are unchanged.
+
+Balun with the schematic polyphase, an ideal 50 uA mirror for nbias and 0.3 pF on each tap (scratch deck, transient under the -5 dBm carrier, then AC for S11):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bn against bp under the carrier (dB, deg off 180) | +0.16, +0.26 | -0.62, -1.10 | -0.49, -0.23 | +0.03, +1.81 |
+| first balun, same deck | +2.34, -1.22 | +0.56, +1.49 | +1.18, +0.79 | +2.67, -3.87 |
+| second harmonic at bp and bn (% of the fundamental) | 5, 6 | 7, 12 | 8, 13 | 5, 6 |
+| bp, fundamental (mV) | 215 | 204 | 228 | 240 |
+| tap common mode (%) | 0.36 | 1.14 | 0.58 | 0.31 |
+| S11 (dB) | -17.9 | -15.9 | -18.1 | -15.6 |
+| AC balance (dB, deg off 180) | +0.25, +0.75 | -0.11, -0.68 | +0.17, +0.60 | -0.19, +2.24 |
+
+The balance under the carrier misses its budget of 0.3 dB and 1 degree at ss_hot, ss_cold and ff_cold: at 1.62 V the common source's drain comes within reach of its gate (its second harmonic rises to 12 and 13 %), and the phase moves by 2.9 degrees from ss_hot to ff_cold. Against the first balun in the same deck the amplitude ratio is 15 times or more closer at tt and ff_cold and 2.4 times at ss_cold, and no closer at ss_hot (0.62 against 0.56 dB), where the first balun's two clipped branches came out nearly equal. The cost is level: the balun is linear, so bp and bn carry about 215 mV at tt where the first balun's clipped branches carried 242 and 313 mV, the taps fall by about 20 % and the output by 1.5 to 2 dB (table below). The balun draws about 7.0 mA at tt against 6.3 mA, within its 8.8 mA.
+
+Figures from `signoff sim signoff/modulator.toml openloop --corner tt,ss_hot,ss_cold,ff_cold --samples 3` on the circuit of the commit that brought this balun (openloop bench at code 10000, polyphase and selector extracted, CI's three samples), beside the first balun's from the sign-off run on commit bd0c429:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| balun ratio, dB | 0.12 to 0.27 | -0.58 to -0.53 | -0.46 to -0.34 | -0.07 to 0.16 |
+| balun phase off 180, deg | 0.04 to 0.21 | -1.19 to -0.87 | -0.42 to -0.06 | 1.58 to 1.86 |
+| separation 0/180 at rf_out, deg | -0.30 to 0.18 (2.69 to 3.44) | -0.52 to 0.00 (0.88 to 1.64) | -0.24 to 0.20 (0.96 to 1.91) | -0.69 to -0.27 (2.05 to 2.48) |
+| separation 90/270 at rf_out, deg | 0.89 to 1.36 (1.62 to 1.96) | 0.21 to 0.48 (1.90 to 3.81) | 1.04 to 1.11 (1.83 to 3.46) | 0.17 to 0.66 (-0.94 to -0.68) |
+| common-mode share at rf_out, % | 0.84 to 1.18 (4.1 to 4.4) | 0.47 to 0.66 (2.3 to 3.8) | 1.01 to 1.34 (2.8 to 4.5) | 0.39 to 0.73 (2.3 to 2.6) |
+| separation 0/180 at the taps, deg | -0.48 to 0.08 | -0.06 to 0.46 | -0.23 to 0.31 | -0.81 to -0.40 |
+| separation 90/270 at the taps, deg | 0.54 to 1.00 | -1.05 to -0.52 | -0.22 to 0.20 | 0.13 to 0.53 |
+| common-mode share at the taps, % | 0.68 to 0.91 | 0.45 to 0.91 | 0.44 to 0.73 | 0.31 to 0.70 |
+| idle tap amplitude, smallest, mV | 162 to 169 (204 to 222) | 142 to 147 (171 to 177) | 188 to 199 (210 to 224) | 215 to 225 (252 to 281) |
+| output power, dBm | -17.4 to -17.0 (-15.6 to -14.8) | -20.0 to -19.6 (-18.5 to -18.2) | -16.2 to -15.6 (-15.4 to -14.8) | -13.5 to -13.0 (-12.2 to -11.2) |
+| active power, mW | 31.4 to 33.6 | 25.8 to 26.9 | 26.7 to 28.5 | 36.8 to 40.0 |
+
+The separations at rf_out now stay within 0.7 degrees of 180 except the 90/270 one at tt and ss_cold (up to 1.4 degrees), against 0.5 in the budget, and the common mode at rf_out within 1.34 % against 0.4 %. The output power falls by 1.4 to 1.8 dB at every corner.
+
+### Failed versions
+
+| Version | What failed | Cause | Fix |
+|---|---|---|---|
+| Common source's source bypassed by 5 pF | The phase under the carrier moved from +3.8 degrees at ff_cold to -2.1 at ss_hot | 13 ohm of bypass against the common source's 100 ohm of 1/gm leaves a degeneration whose phase follows gm | 15 pF: 3.4 degrees from ff_cold to ss_hot, with the rest of the spread from the common source's headroom |
+| Loads of 255 and 334 ohm for 2 dB more level | bn 1.0 to 1.5 dB below bp, its second harmonic 8 to 15 % | The common source's drain swings down while its gate swings up, so its drain must sit 0.5 V above the gate less a threshold; 334 ohm leaves too little at 1.62 V | 200 and 268 ohm |
+| Termination at 75 ohm with the common gate at 1.5 mA, 300 and 402 ohm loads, for less power and more gain | bn 1.4 to 1.8 dB below bp at ss_cold and ss_hot, bp no larger | The common source compresses as above | Not kept |
+| Common source on a replica of its own, without the source resistor | bn 1.6 to 2.6 dB below bp at ss_hot over loads of 220 to 268 ohm | The two replicas set the currents apart, and the common source at 2.4 mA left its drain too low | The shared gate bias and source resistor |
+| nbias filtered (10 kohm, 1.8 pF) into the polyphase's tails and the selector's sink in `vq_core` | With the terminated balun, the 90/270 separation at ss_hot rose from 0.23 to 1.60 degrees (tt: 0.97 to 0.33) | Not found | Not kept |
+
 
 ## Open issues of the first circuit
 
