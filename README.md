@@ -17,24 +17,24 @@ vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, har
 
 ## Results
 
-Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/run` on this machine (commit bd0c429), with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only, each transistor's fingers joined) and the other blocks as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
+Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/run` on this machine (commit 081eed4), with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only, each transistor's fingers joined) and the other blocks as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Result, worst case | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Phase error after calibration, with mismatch | at most 5 deg | 5.45 deg (5.22 at ss_hot) | ss_cold, mismatch sample 3 | wake | open |
-| Phase error with the code held at 10000 (reported beside it) | | 6.11 deg | tt, mismatch sample 1 | openloop | stretch |
-| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 3.05 deg | tt, 2.48 GHz | wake | stretch, missed |
-| Phase error at typical, with mismatch | at most 2 deg | 4.54 deg | tt, mismatch sample 3 | wake | stretch, missed |
-| Amplitude imbalance | at most 1.5 dB | 1.35 dB | ss_cold | wake | met |
-| Output power, smallest symbol | at least -15 dBm | -18.44 dBm (-15.74 at tt, -12.11 at ff_cold) | ss_hot | wake | open |
-| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.6 dB | ff_cold | s22 | met |
+| Phase error after calibration, with mismatch | at most 5 deg | 1.37 deg | ss_cold, mismatch sample 2 | wake | met |
+| Phase error with the code held at 10000 (reported beside it) | | 4.54 deg | tt, mismatch sample 1 | openloop | stretch |
+| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 0.94 deg | tt, 2.48 GHz | wake | stretch, met |
+| Phase error at typical, with mismatch | at most 2 deg | 1.25 deg | tt, mismatch sample 2 | wake | stretch, met |
+| Amplitude imbalance | at most 1.5 dB | 0.82 dB | tt | wake | met |
+| Output power, smallest symbol | at least -15 dBm | -19.92 dBm (-17.56 at tt, -13.41 at ff_cold) | ss_hot | wake | open |
+| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.8 dB | ff_cold | s22 | met |
 | Enable to done, output within 1 dB | at most 1.2 us | 1.001 us | ss_cold | wake | met |
-| Active power, typical | at most 36 mW | 30.7 mW | tt | wake | met |
-| Power-down current, 105 C, 1.98 V | at most 5 uA | 4.28 uA | ff process | pd | met |
-| Trim authority, each way from 10000 | at least 8 deg | 8.91 deg | ss_hot, mismatch sample 1 | trim | met |
-| Largest trim step | at most 1 deg | 0.85 deg | ss_cold, mismatch sample 1 | trim | met |
-| Detector gain | at least 3 mV/deg | 2.43 mV/deg (2.89 at tt) | ss_hot | detector | open |
-| Detector null at the taps (project row) | at most 0.5 deg | 0.92 deg (0.43 elsewhere) | ff_cold, mismatch sample 2 | detector | open |
+| Active power, typical | at most 36 mW | 32.4 mW | tt | wake | met |
+| Power-down current, 105 C, 1.98 V | at most 5 uA | 4.57 uA | ff process | pd | met |
+| Trim authority, each way from 10000 | at least 8 deg | 8.92 deg | ss_hot, mismatch sample 1 | trim | met |
+| Largest trim step | at most 1 deg | 0.95 deg | ss_cold, mismatch sample 3 | trim | met |
+| Detector gain | at least 3 mV/deg | 1.94 mV/deg (2.21 at tt) | ss_hot | detector | open |
+| Detector null at the taps (project row) | at most 0.5 deg | 0.37 deg | ss_hot, mismatch sample 3 | detector | met |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.50 mV | tt | offset | met |
 | Calibrates and sends all four symbols | 1 | 1 at every corner and sample | | wake | met |
 | Reference start-up from en, with mismatch | at most 320 ns | 293 ns | ss_cold, mismatch sample 1 | startup | met |
@@ -45,13 +45,13 @@ Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/
 | Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
 | Area of vq_polyphase and of vq_selector | | 29313 and 24245 um2 | bounding boxes | lvs | printed |
 
-The table is from the first balun. The balun was then replaced by a terminated one (RF chain notes, Terminated balun), whose common gate shares the input current with a 107 ohm termination and so no longer cuts off under the carrier. Runs on this commit's circuit: the calibrated phase error read 0.98 to 2.47 deg at tt, 0.90 to 2.89 at ss_hot and 1.38 to 2.26 at ff_cold (wake decks that `signoff sim` writes for CI's samples 1 to 3, sample 2 at ff_cold not finished, run with ngspice outside signoff so that they could go in parallel) and 0.75 to 2.00 at ss_cold (the same decks at the earlier 1/(25 fc) step cap), against 4.03 to 5.45 with the first balun; the opposite-symbol separations at rf_out stay within 1.4 deg of 180 (openloop bench, `signoff sim`, CI's samples); the detector null reads at most 0.37 deg at every corner and sample (detector bench, `signoff sim`, CI's samples), so `detector_null` is met; and the output power fell by 1.4 to 1.8 dB to -19.6 to -20.0 dBm at ss_hot and the detector gain to 1.94 mV/deg there, both open in `signoff/pending`. The wake bench's step cap is now 1/(24 fc), because with the terminated balun most wake runs at 1/(25 fc) stopped with a timestep too small at the clock edge after the search's last decision (integration notes). The next sign-off run replaces the table.
+The balun is a terminated one (RF chain notes, Terminated balun): its common gate shares the input current with a 107 ohm termination and no longer cuts off under the carrier, and its common source shares the common gate's bias. Against the first balun's sign-off run on commit bd0c429, the opposite-symbol separations at rf_out fell from up to 3.8 to at most 1.4 deg off 180 (openloop bench, CI's samples), the calibrated phase error from 4.03 to 5.45 deg at worst to 1.37 deg, and the detector null from 0.92 to 0.37 deg, while the output power fell by 1.4 to 1.8 dB and the detector gain with the taps' level (both open in `signoff/pending`). The wake bench's step cap is 1/(24 fc), because with the terminated balun most wake runs at 1/(25 fc) stopped with a timestep too small at the clock edge after the search's last decision (integration notes). The wake bench does not repeat: CI's deck for tt, mismatch sample 1, rerun alone on the same files, ended its search on code 19 and read 2.47 deg, where the CI run ended on code 22 and read 0.66 deg, and eight scratch runs of the same decks at tt, ss_hot and ff_cold read 0.90 to 2.89 deg. The cause is not found, and the row is met in both; it is listed in `signoff/pending`.
 
-The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.99 deg at ss_hot, extracted.
+The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.92 deg at ss_hot, extracted.
 
 Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
 
-A wake run is 1.31 us of transient at a 16.4 ps step cap (ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). Joining each drawn transistor's fingers and the DAC reference's units brought the wake deck from 433 to 326 transistors, and the detector bench no longer runs the comparator's threshold, which no row reads. The `.ci/run` on commit bd0c429, in a clean clone with an empty HOME, took 4908 s of wall time (82 minutes) and 451 CPU minutes on this machine's 8 cores, against 5835 s and 619 CPU minutes, and 9060 s and 847 CPU minutes, for the circuit finger by finger in two earlier runs on other hosts of the same kind, and against the 40 minutes aimed at. Its wake runs took 14 to 16 minutes with eight sharing the cores, the bench's time-out being 60 minutes. Most of the wall time is wake runs, and the last 30 minutes leave most cores idle: the two band-edge wake runs start after every other bench, and the planted comparator fault reruns a wake run alone. The polyphase and selector configurations, four minutes after the models configuration in that run, now run beside it on two cores. The models configuration ended SIGNOFF FAIL in that run, on the calibrated phase error (open since), and the polyphase and the selector SIGNOFF PASS.
+A wake run is 1.31 us of transient at a 17.1 ps step cap (1/(24 fc), ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). Joining each drawn transistor's fingers and the DAC reference's units brought the wake deck from 433 to 326 transistors, and the detector bench no longer runs the comparator's threshold, which no row reads. The `.ci/run` on commit bd0c429, in a clean clone with an empty HOME, took 4908 s of wall time (82 minutes) and 451 CPU minutes on this machine's 8 cores, against 5835 s and 619 CPU minutes, and 9060 s and 847 CPU minutes, for the circuit finger by finger in two earlier runs on other hosts of the same kind, and against the 40 minutes aimed at. Its wake runs took 14 to 16 minutes with eight sharing the cores, the bench's time-out being 60 minutes. Most of the wall time is wake runs, and the last 30 minutes leave most cores idle: the two band-edge wake runs start after every other bench, and the planted comparator fault reruns a wake run alone. The polyphase and selector configurations, four minutes after the models configuration in that run, now run beside it on two cores. The models configuration ended SIGNOFF FAIL in that run, on the calibrated phase error, which the terminated balun has since mended. The `.ci/run` on commit 081eed4, in a clean clone with an empty HOME, took 3136 s of wall time (52 minutes) and 298 CPU minutes on this machine, with one scratch wake run beside it for part of the time; the modulator configuration ended SIGNOFF OPEN (spec 18 of 21, every failure on the pending list; faults 2 of 2 caught, 568 s), and the polyphase (8.92 deg at ss_hot) and the selector (-14.4 dB at ff_cold) SIGNOFF PASS. That is still above the 40 minutes aimed at.
 
 The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are from the first circuit, in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 

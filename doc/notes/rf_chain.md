@@ -97,7 +97,7 @@ The polyphase, the pairs, the selector and the detector keep the separations nea
 
 ### Circuit
 
-The matched input swings 178 mV. A common gate that carries all of the input current (3.6 mA peak) cuts off on every cycle unless its bias exceeds that, and a bias above 3.6 mA does not fit under 1.62 V with the drain swing that the balun needs. The third balun shares the input current with a 107 ohm res_high_po termination, so the common gate needs only about 10 mS with its body effect and carries 2.2 mA, of which about 0.8 swings. The termination also sets the common gate's source level (0.24 V), so no mirror device sits on the input. The common gate's gate comes from a 1/22 replica over 22 times the termination, fed 100 uA through a PMOS mirror from nbias.
+The matched input swings 178 mV. A common gate that carries all of the input current (3.6 mA peak) cuts off on every cycle unless its bias exceeds that, and a bias above 3.6 mA does not fit under 1.62 V with the drain swing that the balun needs. The terminated balun shares the input current with a 107 ohm res_high_po termination, so the common gate needs only about 10 mS with its body effect and carries 2.2 mA, of which about 0.8 swings. The termination also sets the common gate's source level (0.24 V), so no mirror device sits on the input. The common gate's gate comes from a 1/22 replica over 22 times the termination, fed 100 uA through a PMOS mirror from nbias.
 
 The common source is the same device on the same gate bias with the same source resistor, bypassed by 15 pF, so it carries the same current and its gm tracks the common gate's gm over process and temperature. Its load is 1.34 times the common gate's (268 against 200 ohm), because the common gate also has the body effect's gmb and the bypass leaves a little degeneration. A 30 fF capacitor on the common gate's drain matches the two branches' phases. Unlike the terminated balun tried in the second circuit (its failed versions), which fed the common source half the input through a capacitive divider and used LVT followers, the common source here sees the whole input on its gate and shares the common gate's bias, and the followers are unchanged.
 
