@@ -35,7 +35,7 @@ xrs2 cs_s vss vss sky130_fd_pr__res_high_po w=5.73 l=2.5
 xcs1 cs_s vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 15 pF in three, 4 ohm at 2.44 GHz; 5 pF left a corner-dependent phase
 xcs2 cs_s vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcs3 cs_s vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrcs vdd cs_d vss sky130_fd_pr__res_high_po w=5.73 l=3.44 ; 268 ohm: the common gate also has gmb, so 1.34 times its load
+xrcs vdd cs_d vss sky130_fd_pr__res_high_po w=5.73 l=3.44 ; 268 ohm, 1.34 times the common gate's load, set under the carrier: the common gate also has gmb, and the bypass leaves a little degeneration
 
 * followers
 xfp vdd cg_d fol_p vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; wide for a low vgs, leaves swing above the tail

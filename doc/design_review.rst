@@ -277,8 +277,8 @@ runs.
        of the trim roads' wiring) reads a tree time constant of 1.0 and 1.1 ns on the two outputs,
        and the outputs settle within 1 % about 6 ns after the code edge.
    * - R22
-     - The terminated balun draws about 7.0 mA at tt, within its 8.8 mA. The active power at tt
-       reads 31.4 to 33.6 mW over CI's samples in the openloop bench, against the specification's
-       36 mW and the plan's 32 mW.
+     - The terminated balun draws about 7.0 mA at tt, within its 8.8 mA. The active power row
+       reads 32.4 mW at tt in the sign-off run on commit 081eed4 (31.4 to 33.6 mW over CI's
+       samples in the openloop bench): within the specification's 36 mW, over the plan's 32 mW.
    * - R23
      - The loop error table in the integration notes sums the terms per corner.

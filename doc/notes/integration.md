@@ -12,7 +12,7 @@ Failures met while joining the blocks into `vq_core` and running them with the c
 | The wake bench's calibrated tap skew read 6 to 7 degrees at tt while the output's I/Q skew was under 1 degree | The skew was read during the first symbol, and the selected tap carries the follower's load, which moves its phase by several degrees | Read from idle taps: first t90 against t0 while 180 was sent and t270 against t180 while 0 was sent, which still read 0.75 degrees high at ss_hot (sample 1), because the selected tap's pair partner shares its tail and moves by 0.4 to 0.8 degrees. Each tap is now read while neither it nor its partner is sent (t0 and t180 during 90 and 270, t90 and t270 during 0 and 180), the carrier being coherent over the record |
 | Wake runs at ss_hot and ss_cold stopped at the bench's 30 minute limit | The extracted netlists held one device a finger (350 devices), which doubled a run's time against the schematic, and twelve runs shared eight cores | Wider fingers in the tails, the pairs and the follower sink (194 devices), and no more wake runs at once than cores |
 | CI did not finish within two hours on a slower host, and eleven of eighteen wake runs ran past the wake bench's 30 minute time-out | The kit's transistor model is evaluated for every transistor at every iteration, static or not, and the wake deck held 433: Magic's extraction writes each finger as its own device (62 in the polyphase, 71 in the selector), the DAC reference was drawn unit by unit, and the DAC's two trees hold 124 switches (Simulation time, below). Each detector run also spent 600 of its 920 ns on the comparator's threshold, a figure that no row reads | `make extracted` joins each transistor's parallel fingers into one instance with m and mult (16 and 47 instances), which the configurations simulate as the project's extraction, and the DAC reference's units are joined the same way (326 transistors). The threshold run is its own bench (`make threshold`), left out of CI. The trees are unchanged |
-| With the terminated balun, nine of twelve wake runs with mismatch (the decks that `signoff sim` writes, run in parallel outside it, at tt, ss_hot and ff_cold) stopped with a timestep too small (2e-23 s) at a bridge output of the logic, eight at the clock's falling edge at 960 ns and one at 1.08 us, and so did the run at tt without mismatch | Not found. 960 ns is the falling clock edge after the search's last decision. Moving every clock edge by 0.23 ns (off the grid of the 1/(25 fc) step cap, on which whole-nanosecond edges fall) moved the stop by the same 0.23 ns in all eight of those runs, so the step grid is not the cause. One tt run passed with a step cap of 1/(24 fc). The first balun's runs pass the same edge | The wake and modes benches run at a step cap of 1/(24 fc). With it the eight decks that had stopped at 960 ns ran through, and the sign-off run in `.ci/run` on commit 081eed4 ran every wake run through (README) |
+| With the terminated balun, nine of twelve wake runs with mismatch (the decks that `signoff sim` writes, run in parallel outside it, at tt, ss_hot and ff_cold) stopped with a timestep too small (2e-23 s) at a bridge output of the logic, eight at the clock's falling edge at 960 ns and one at 1.08 us, and so did the run at tt without mismatch | Not found. 960 ns is the falling clock edge after the search's last decision. Moving every clock edge by 0.23 ns (off the grid of the 1/(25 fc) step cap, on which whole-nanosecond edges fall) moved the stop by the same 0.23 ns in all eight of those runs, so the step grid is not the cause. One tt run passed with a step cap of 1/(24 fc). The first balun's runs pass the same edge | The wake and modes benches run at a step cap of 1/(24 fc); the openloop deck at tt without mismatch reads the same figures at both caps within 0.003 deg and 0.01 dB (scratch copies of the deck that `signoff sim` writes). With it the eight decks that had stopped at 960 ns ran through, and the sign-off run in `.ci/run` on commit 081eed4 ran every wake run through (README) |
 | The same wake deck gave two searches: CI's deck for tt, mismatch sample 1 (commit 081eed4), rerun alone on the same files and model, ended on code 19 and read 2.47 deg, where the CI run ended on code 22 and read 0.66 deg; eight scratch runs of the decks at tt, ss_hot and ff_cold read 0.90 to 2.89 deg against CI's 0.42 to 1.33 | Not found. The openloop and detector benches, which have no logic in the loop, repeated to the printed digit between the same runs, so the difference enters with the logic's co-simulation or the comparator's decisions | Listed in `signoff/pending` (wake_repeat); the row is met in every run made |
 
 ## Loop error per corner

@@ -101,7 +101,7 @@ The matched input swings 178 mV. A common gate that carries all of the input cur
 
 The common source is the same device on the same gate bias with the same source resistor, bypassed by 15 pF, so it carries the same current and its gm tracks the common gate's gm over process and temperature. Its load is 1.34 times the common gate's (268 against 200 ohm), because the common gate also has the body effect's gmb and the bypass leaves a little degeneration. A 30 fF capacitor on the common gate's drain matches the two branches' phases. Unlike the terminated balun tried in the second circuit (its failed versions), which fed the common source half the input through a capacitive divider and used LVT followers, the common source here sees the whole input on its gate and shares the common gate's bias, and the followers are unchanged.
 
-Balun with the schematic polyphase, an ideal 50 uA mirror for nbias and 0.3 pF on each tap (scratch deck, transient under the -5 dBm carrier, then AC for S11):
+Balun with the schematic polyphase, an ideal 50 uA source into a mirror for nbias, an ideal 20 uA source on vcm and fixed trim voltages in place of the DAC, and 0.3 pF on each tap (scratch deck, transient under the -5 dBm carrier, then AC for S11):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
