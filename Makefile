@@ -3,11 +3,11 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout extracted sim modes threshold crossings trim-agreement dac-step test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl layout extracted sim modes threshold crossings trim-agreement dac-step noise model-records datasheet-png test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
-rtl: build/vq_cal build/vq_cal_synth.v
+rtl: build/vq_cal build/vq_cal_synth.v build/vq_cal_cells.sp
 
 # drawn blocks, from their klayout.db scripts
 PYTHON_EXE ?= python3
@@ -33,14 +33,23 @@ build/vq_cal: rtl/vq_cal.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s vq_cal -o $@ \
 		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $<
 
-# gate-level netlist for the Liberty leakage estimate of the pd bench
-LEAKAGE_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+# gate-level netlist of the logic for the pd bench and its leakage, mapped as the flow's synthesis
+# maps it: no lpflow or probe cells, constants from a conb tie cell, a buffer between joined ports
+SYNTH_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
 
-build/vq_cal_synth.v: rtl/vq_cal.sv
+build/vq_cal_synth.v build/vq_cal_synth.json &: rtl/vq_cal.sv
 	mkdir -p build
-	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LEAKAGE_LIB); read_slang $< --top vq_cal; \
-		synth -top vq_cal -flatten; dfflibmap -liberty $(LEAKAGE_LIB); \
-		abc -liberty $(LEAKAGE_LIB); opt_clean -purge; write_verilog -noattr -noexpr $@"
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(SYNTH_LIB); read_slang $< --top vq_cal; \
+		synth -top vq_cal -flatten; dfflibmap $(DONT_USE) -liberty $(SYNTH_LIB); \
+		abc $(DONT_USE) -liberty $(SYNTH_LIB); setundef -zero; splitnets; opt_clean -purge; \
+		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		insbuf -buf sky130_fd_sc_hd__buf_4 A X; rename -enumerate; check -assert -mapped; \
+		write_verilog -noattr -noexpr build/vq_cal_synth.v; write_json build/vq_cal_synth.json"
+
+build/vq_cal_cells.sp: build/vq_cal_synth.json scripts/gate_netlist_spice.py
+	$(PYTHON) scripts/gate_netlist_spice.py $< --cells $(CELL_SPICE) --out $@
 
 IVERILOG_CELLS = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0 \
 	$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
@@ -103,6 +112,23 @@ trim-agreement: rtl layout extracted
 # the trim dac's step response at ss_cold, outside CI
 dac-step: rtl layout extracted
 	signoff sim bench/outside.toml dac_step --corner ss_cold --samples 0
+
+# comparator and low-pass noise floor from .noise at the four corners, outside CI
+noise:
+	signoff sim bench/outside.toml noise --corner $(SIGNOFF_CORNERS) --samples 0 -j 2 --out build/noise
+
+# the model's records: the model bench at each corner, then mismatch seeds, EVM and the band, outside CI
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-records: rtl layout extracted
+	signoff sim signoff/modulator.toml model --corner $(SIGNOFF_CORNERS) --samples 0 -j 4 --out build/model_records \
+		|| echo "a model run failed or missed its row; records.py counts a missing fit file as a failure"
+	$(PYTHON) model/records.py $(MODEL_CORNERS:%=build/model_records/spec/model/%) \
+		--generated-by "make model-records" --out doc/model/records.json
+
+# generated pictures of the drawn blocks for the datasheet
+datasheet-png: layout
+	$(PYTHON) scripts/layout_png.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -29,11 +29,13 @@ not built yet, the finding stands in ``signoff/pending``.
        10 to 12 uA at ff, 105 C, 1.98 V, which d_cosim cannot show.
      - serious
      - The kit's clock-gate cell (``sky130_fd_sc_hd__dlclkp_1``) stops the clock ahead of every
-       flop while ``pd`` is high. The pd bench simulates that cell from the kit's SPICE with the
-       clock running.
-     - ``powerdown_current`` on the pd bench, which also prints the Liberty leakage of the
-       synthesised logic (``logic_leakage_ua``). The logic bench checks that the gated clock makes
-       no edge while ``pd`` is high.
+       flop while ``pd`` is high. The pd bench simulates the synthesised logic as the kit's
+       standard cells from the kit's SPICE, with the clock running.
+     - ``powerdown_current`` on the pd bench, in which the logic has a supply of its own
+       (``i_logic_ua``) and its outputs are checked at their reset values (``logic_code``,
+       ``logic_off_reset``). The bench also prints OpenSTA's leakage of the same netlist at the
+       kit's ff_100C_1v95 corner (``logic_leakage_ua``). The logic bench checks that the gated
+       clock makes no edge while ``pd`` is high.
    * - R3
      - ``ibias`` clamped to vss in power-down kept the external 50 uA flowing.
      - serious

@@ -510,6 +510,21 @@ def step_time_constant(time, value, edge, early=DAC_STEP_EARLY_S, late=DAC_STEP_
     return (late - early) / math.log(first / second)
 
 
+def detector_points(folder):
+    """(I/Q skew at the taps in degrees, low-pass output in volts) at the end of each code's run."""
+    points = []
+    for code in DETECTOR_CODES:
+        table = read_table(os.path.join(folder, f"detector{code}.dat"), DETECTOR_COLUMNS)
+        fc = table_constant(table, "fc_ghz") * 1e9
+        time = table["time"]
+        stop = time[-1]
+        skew = tap_skew(table, fc, stop - 4e-9, stop)
+        tail = time >= stop - DETECTOR_AVERAGE_S
+        output = float(np.mean(table["detector_p"][tail] - table["detector_n"][tail]))
+        points.append((skew, output))
+    return points
+
+
 def bench_figures(bench, folder):
     if bench == "dac_step":
         table = read_table(os.path.join(folder, "dac_step.dat"), DAC_STEP_COLUMNS)
@@ -536,17 +551,7 @@ def bench_figures(bench, folder):
         return trim_figures(code_skews(table, fc, vdd))
 
     if bench in ("detector", "threshold"):
-        points = []
-        for code in DETECTOR_CODES:
-            table = read_table(os.path.join(folder, f"detector{code}.dat"), DETECTOR_COLUMNS)
-            fc = table_constant(table, "fc_ghz") * 1e9
-            time = table["time"]
-            stop = time[-1]
-            skew = tap_skew(table, fc, stop - 4e-9, stop)
-            tail = time >= stop - DETECTOR_AVERAGE_S
-            output = float(np.mean(table["detector_p"][tail] - table["detector_n"][tail]))
-            points.append((skew, output))
-        figures = detector_figures(points)
+        figures = detector_figures(detector_points(folder))
         if bench == "detector":
             return figures
         table = read_table(os.path.join(folder, "threshold.dat"), THRESHOLD_COLUMNS)

@@ -1,25 +1,28 @@
-/* two cells with round leakage figures; the unit is 100 pW and the nominal
-   supply 1.6 V, so an ignored unit or voltage shows as a wrong total */
-library (leakage_tiny) {
+/* two cells with round leakage; the unit is 100 pW and the supply 1.6 V, so an ignored unit or
+   voltage shows as a wrong current */
+library (sta_tiny) {
+    delay_model : table_lookup;
     time_unit : "1ns";
     voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
     leakage_power_unit : "100pW";
     capacitive_load_unit (1.0, "pf");
-    nom_voltage : 1.6000;
+    nom_process : 1.0;
+    nom_voltage : 1.6;
     nom_temperature : 100.0;
     operating_conditions ("tiny") {
-        voltage : 1.6000;
+        process : 1.0;
+        voltage : 1.6;
         temperature : 100.0;
     }
+    default_operating_conditions : "tiny";
     cell ("tiny_inv") {
         area : 3.75;
         cell_leakage_power : 5.0;
-        leakage_power () {
-            value : 999.0;
-            when : "A";
-        }
         pin ("A") {
             direction : "input";
+            capacitance : 0.002;
         }
         pin ("Y") {
             direction : "output";
@@ -29,10 +32,6 @@ library (leakage_tiny) {
     cell ("tiny_dff") {
         area : 20.0;
         cell_leakage_power : 20.0;
-        leakage_power () {
-            value : 999.0;
-            when : "D&Q";
-        }
         ff ("IQ", "IQ_N") {
             next_state : "D";
             clocked_on : "CLK";
@@ -40,9 +39,11 @@ library (leakage_tiny) {
         pin ("CLK") {
             direction : "input";
             clock : "true";
+            capacitance : 0.002;
         }
         pin ("D") {
             direction : "input";
+            capacitance : 0.002;
         }
         pin ("Q") {
             direction : "output";

@@ -66,7 +66,7 @@ Two commands do everything on a fresh machine with the tools listed below:
 
 `make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the modulator configuration.
 
-Tools that must be on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges each figure against the locked limits), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the klayout module (`$PYTHON_EXE`, for `make layout`), Magic and Netgen (used by `signoff` for DRC, LVS and extraction), and the SKY130 kit under `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib) are installed by `.ci/run`.
+Tools that must be on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges each figure against the locked limits), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the klayout module (`$PYTHON_EXE`, for `make layout`), Magic and Netgen (used by `signoff` for DRC, LVS and extraction), and the SKY130 kit under `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib, klayout) are installed by `.ci/run`.
 
 ## Pins
 
@@ -104,13 +104,14 @@ Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the
 | `layout/` | klayout.db scripts of the drawn blocks, `vq_polyphase.py` and `vq_selector.py`, and their shape library `vq_layout.py` |
 | `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
 | `tb/` | self-checking logic bench around a detector model, and the reset test |
-| `bench/` | ngspice benches of the sign-off rows, `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim and DAC step benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells, code steps and the detector decks' shared circuit |
+| `bench/` | ngspice benches of the sign-off rows, the model bench's trim and search decks (`model_trim.sp`, `model_search.sp`), `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim, DAC step and noise benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells, code steps and the trim and detector decks' shared circuits |
 | `meas/vq_measure.py` | phase, amplitude, power and ready time from the benches' transients |
-| `scripts/` | the logic's stock OpenROAD flow, its Liberty leakage estimate, the DAC netlist generator, and `merge_fingers.py`, which joins the parallel fingers of Magic's extraction (`make extracted`, into `build/merged/`, the netlists that every configuration simulates) |
+| `scripts/` | the logic's stock OpenROAD flow, `gate_netlist_spice.py`, which writes the synthesised logic as the kit's standard cells for the pd bench, `sta_leakage.py`, which reads the logic's leakage from OpenSTA, the DAC netlist generator, `merge_fingers.py`, which joins the parallel fingers of Magic's extraction (`make extracted`, into `build/merged/`, the netlists that every configuration simulates), and the datasheet's plot scripts (`datasheet_plots.py`, `layout_png.py`) |
 | `flow/` | the flow's configuration and constraints |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement, the leakage estimate and the finger merge, their cases, and the planted faults |
-| `doc/` | the design review table and the design notes of each block |
+| `model/` | the calibration model (`vq_model.py`), the model bench that fits it at a corner and compares it with a search on transistors (`model_bench.py`), the comparator's noise deck and its reading (`noise.sp`, `noise.py`), and the records run over mismatch seeds (`records.py`) |
+| `tests/` | pytest tests of the measurement, the model, the model bench and its records, the noise reading, the gate-level converter, the OpenSTA leakage reader, the finger merge and the plot scripts, their cases, and the planted faults |
+| `doc/` | the datasheet with its plots, the model's description and records, the design review table, the mode-change results and the design notes of each block |
 
 Phase error is the largest deviation of the spacing between adjacent symbols from 90 degrees, so symbols at 0, 95, 180 and 275 degrees read 5 degrees. Phase and amplitude are least-squares fits at the carrier over whole carrier cycles of each symbol's settled window. `t_ready_us` runs from `en` to the later of `done` and the first symbol's envelope staying within 1 dB of its own settled amplitude, with the first symbol held 100 ns after `done`.
 

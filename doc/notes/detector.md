@@ -52,3 +52,18 @@ The sign-off run with the extracted polyphase and selector reads 2.43 mV/deg at 
 Near threshold each switch conducts only around the peak of its own gate-to-source drive, which is the LO tap less the RF tap, so it samples the RF tap at that instant and not at the LO peak. For taps of amplitude A in quadrature with an error e this leaves A sin(45 + e/2) on one output and A cos(45 + e/2) on the other, a slope of A/sqrt(2) per radian: 12.3 mV/deg for each volt of tap amplitude, 2.47 mV/deg at 0.2 V, which the run at 0.2 V matches within 5 %; at 0.3 V the run reads 8 % above the 3.70 mV/deg it predicts. More overdrive makes both switches of an output conduct together, and the output becomes an average with a smaller swing (1.65 mV/deg at w=2). Less overdrive gains at most 13 %; it would also raise the switches' resistance behind the low-pass and their share of the null under mismatch, which were not simulated here. Wider switches load the taps without more gain. A passive mixer with a larger LO than RF swing samples nearer the LO peak, but attenuating the RF port to get there loses more than it gains (a sampled-peak calculation: at most 8 % more at an RF-to-LO ratio of 0.7, less below).
 
 The gain therefore follows the tap level: 3 mV/deg needs 243 mV peak at the taps at ss_hot, where the sign-off run reads 170 to 178 mV on the idle taps. A DC gain stage between the low-pass and the comparator was considered and not simulated: to keep its own offset below the comparator's 1.6 mV it needs input devices of about 50 um2 or more, whose 0.4 pF or more on the low-pass's last node raises the low-pass's Elmore time from 8.6 ns to over 20 ns behind the 28 kohm mixer load, against the 20 ns step bound of the search. None of the versions was kept; the row stays open with the output power, whose cure (larger taps at ss_hot) is the same.
+
+## Noise floor
+
+The comparator's decision noise is estimated from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise deck (`model/noise.sp`, run by the model bench and by `make noise`) holds a copy of the comparator in its integration phase. Its clock is high, and noiseless bench loads keep the input pair's drains near their mid-integration level, so the pair carries its evaluation current while the latch stays balanced and off. Its inputs sit at the level that a clocked copy on the low-pass ladder reaches during integration. The low-pass's own noise is read at the comparator input with the comparator in reset. Both densities are integrated from 1 kHz up to 1/(2 T), the noise bandwidth of an integration of length T, which runs from the clock edge to the latch's common mode reaching a quarter of the supply. The mixers switch at the carrier, which `.noise` cannot follow, so they and the tap-port bias resistors behind them are left out, and so is the latch's noise during regeneration.
+
+| Corner | T (ns) | Bandwidth (MHz) | Comparator density (nV/rtHz) | Comparator share (uV) | Low-pass share (uV) | Input noise, rms (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.37 | 211 | 8.44 | 121 | 203 | 0.236 |
+| ss_hot | 2.93 | 171 | 11.04 | 143 | 215 | 0.258 |
+| ss_cold | 8.14 | 61 | 10.73 | 84 | 157 | 0.178 |
+| ff_cold | 1.75 | 286 | 6.24 | 104 | 189 | 0.215 |
+
+The figures are from the schematic without mismatch (a scratch configuration with the noise deck, the same deck that `make noise` runs), and they are estimates. A single res_high_po reads 4kTR at every corner within 1e-6, and no noise source reads negative or NaN; the post script exits non-zero if one does. Taking T to the first rise of the latch nodes instead would raise the comparator share by about 15 %. At ss_hot the estimate, 0.26 mV, is about a sixth of the comparator's offset sigma and 0.13 degree at 1.94 mV/deg.
+
+In the noise deck's transient at tt (clock through 300 ohm with 0.2 ns edges), the comparator's pair drains dip to about -0.7 V and its latch nodes to about -0.22 V just after the clock edge, which forward-biases their junctions for a moment. The cause (the pair's channel charge or the clock's coupling through the reset devices) was not run apart, and the effect on the offset and kickback was not measured.
