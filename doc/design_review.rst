@@ -272,8 +272,11 @@ runs.
      - Built. The start-up device is gated by ``on``.
    * - R20
      - Built. The trim bench is one transient; ``make trim-agreement`` compares it at tt with one
-       steady-state transient per code. The README records the wake and CI times, both above their
-       aims.
+       steady-state transient per code. The README records the wake and CI times. In the
+       ``.ci/run`` of commit 3536557 the whole CI took 30 minutes on 8 cores and each wake run 3.7
+       to 5.5 minutes of wall time with the cores shared, within the 40 minutes and 8 CPU minutes
+       aimed at. Earlier runs on this kind of machine took 52 to 82 minutes with wake runs of 14 to
+       16 minutes, so the margin depends on the host.
    * - R21
      - Built. ``make dac-step`` (DAC alone at ss_cold, code 15 to 16, shunt gates and an estimate
        of the trim roads' wiring) reads a tree time constant of 1.0 and 1.1 ns on the two outputs,

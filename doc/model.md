@@ -96,11 +96,11 @@ The model is fitted to the first three runs with the kit's resistor and capacito
 | ss_cold | 18 / 18 | 0.63 / 0.65 deg | 0.02 deg | 2.68 mV/deg, -0.03 deg | 0.18 mV |
 | ff_cold | 17 / 17 | 0.27 / 0.24 deg | 0.03 deg | 2.97 mV/deg, -0.08 deg | 0.22 mV |
 
-The search on transistors ends on the model's code at every corner. The figures differ by the fit's residual at that code and by the skew that the final code settles to within 20 ns.
+The sign-off run in the `.ci/run` of commit 3536557 read the same figures to the printed digit (`model_agreement` 0.022 to 0.127 degrees, worst at ss_hot). The search on transistors ends on the model's code at every corner, and so did the wake bench's searches without mismatch in the same run. The figures differ by the fit's residual at that code and by the skew that the final code settles to within 20 ns.
 
 ### Planted fault
 
-`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. With the comparator clock stopped, the detector's transfer barely moves (the fitted null shifts from -0.14 to -1.29 degrees at tt), so the model still predicts code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sits about 50 mV low at every decision, and the search on transistors runs to code 0 and 14.6 degrees of skew. The agreement reads 13.5 degrees at tt (a scratch copy of the tree with the patch applied), and the sign-off run's fault entry must see `model_agreement` fail.
+`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. In a scratch run of the model bench at tt on a copy of the tree with the patch applied, the detector's transfer with the comparator clock stopped moved little (gain 2.15 against 2.21 mV/deg, null -1.29 against -0.14 degrees), so the model predicted code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sat about 50 mV low at every decision, and the search on transistors ran to code 0 and 14.6 degrees of skew. In the sign-off run of commit 3536557 the fault entry read an agreement of 13.49 degrees at tt and 12.62 at ff_cold, where the search on transistors ran to code 0, and 0.47 at ss_hot and 1.28 at ss_cold, where it ended at code 16 against the model's 20, so `model_agreement` failed at two corners and the fault was caught.
 
 ## Records
 

@@ -17,7 +17,7 @@ Failures met while joining the blocks into `vq_core` and running them with the c
 
 ## Loop error per corner
 
-The table below is the first balun's. With the terminated balun (RF chain notes) the separations at rf_out fell to within 1.4 degrees and the calibrated error to at most 2.89 degrees in the runs that the README names; its loop terms come with the next sign-off run.
+The table below is the first balun's. With the terminated balun (RF chain notes) the separations at rf_out fell to within 1.4 degrees and the calibrated error to at most 2.89 degrees in the runs that the README names; its loop terms per corner are not tabulated yet (the model bench of the `.ci/run` of commit 3536557 reads the detector gain and null without mismatch, Calibration model notes).
 
 Terms of the calibrated phase error in degrees, over CI's three mismatch samples and the sample without mismatch, from the sign-off run in `.ci/run` on commit bd0c429 (`signoff run signoff/modulator.toml`, polyphase and selector extracted with each transistor's fingers joined, other blocks schematic) and, for the comparator's threshold, from `make threshold` on the same commit, whose detector gains equal CI's sample by sample, so the draws are the same. The detector terms come from the detector and threshold benches, the separations from the openloop bench at code 10000 (samples only), the step from the trim bench (samples only) and the result from the wake bench. An earlier sign-off run, before the fingers and the DAC reference's units were joined, drew other samples and read 2.99 to 4.02, 3.73 to 4.16, 3.93 to 4.73 and 1.72 to 2.75 degrees for the calibrated error.
 
