@@ -3,7 +3,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout extracted sim modes threshold crossings trim-agreement dac-step noise model-records datasheet-png test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl layout extracted sim modes threshold crossings trim-agreement dac-step balun noise model-records datasheet-png test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
@@ -88,7 +88,7 @@ threshold: rtl layout extracted
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := openloop trim threshold offset s22 startup
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_high_supply ss_hot_rc_low ff_cold_rc_high
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ff_hot_low_supply_rc_low ss_hot_high_supply ss_hot_rc_low ff_cold_rc_high
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 
@@ -112,6 +112,10 @@ trim-agreement: rtl layout extracted
 # the trim dac's step response at ss_cold, outside CI
 dac-step: rtl layout extracted
 	signoff sim bench/outside.toml dac_step --corner ss_cold --samples 0
+
+# the balun under the carrier at the four corners, outside CI
+balun: layout extracted
+	signoff sim bench/outside.toml balun --corner $(SIGNOFF_CORNERS) --samples 0 -j 2 --out build/balun
 
 # comparator and low-pass noise floor from .noise at the four corners, outside CI
 noise:

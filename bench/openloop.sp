@@ -38,6 +38,10 @@ rload rf_out 0 50
 
 .save v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz) i(vsupply)
 .save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(xcore.bp) v(xcore.bn)
+* signal levels inside the drawn blocks, whose extracted netlists keep the schematic's net names
+.save v(xcore.xpoly.out_a) v(xcore.xpoly.out_b) v(xcore.xpoly.out_c) v(xcore.xpoly.out_d)
+.save v(xcore.xpoly.gate_a) v(xcore.xpoly.gate_b) v(xcore.xpoly.gate_c) v(xcore.xpoly.gate_d)
+.save v(xcore.xsel.follower_gate)
 .tran 20p 180n 0 {1/(25*fc)}
 
 .control
@@ -47,6 +51,9 @@ let p_mw = -i_active * v(vdd)[0] * 1e3
 echo "p_active_mw = $&p_mw"
 wrdata openloop.dat v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz)
 + v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(xcore.bp) v(xcore.bn)
+wrdata openloop_levels.dat v(xcore.xpoly.out_a) v(xcore.xpoly.out_b) v(xcore.xpoly.out_c) v(xcore.xpoly.out_d)
++ v(xcore.xpoly.gate_a) v(xcore.xpoly.gate_b) v(xcore.xpoly.gate_c) v(xcore.xpoly.gate_d)
++ v(xcore.xsel.follower_gate)
 rusage totcputime
 .endc
 .end

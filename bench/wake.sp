@@ -46,6 +46,7 @@ rload rf_out 0 50
 .save v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz) i(vsupply)
 .save v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270)
+.save v(clk) v(cmp) v(cmp_en) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
 * step cap 1/(24 fc), about 24 points a carrier cycle: with the terminated balun, runs at 1/(25 fc)
 * stopped with a timestep too small at the clock edge after the search's last decision
 * (integration notes)
@@ -66,6 +67,8 @@ let final_code = (code4_v gt vdd_half) * 16 + (code3_v gt vdd_half) * 8 + (code2
 echo "final_code = $&final_code"
 wrdata wake.dat v(rf_out) v(en) v(done) v(cal_error) v(i_data) v(q_data) v(vdd) v(fc_ghz)
 wrdata wake_taps.dat v(xcore.t0) v(xcore.t90) v(xcore.t180) v(xcore.t270) v(fc_ghz)
+wrdata wake_search.dat v(clk) v(cmp) v(cmp_en) v(xcore.xdet.lp_p) v(xcore.xdet.lp_n)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
 rusage totcputime
 .endc
 .end

@@ -287,3 +287,72 @@ runs.
        samples in the openloop bench): within the specification's 36 mW, over the plan's 32 mW.
    * - R23
      - The loop error table in the integration notes sums the terms per corner.
+
+Review of the second circuit
+----------------------------
+
+The second circuit was reviewed from its netlists, notes and layouts, its sign-off run, a rerun of
+the openloop deck at ss_hot with every stage of the signal path saved, three runs of one wake deck,
+and runs of the same benches with other mismatch draws and at crossings. R24 comes from that review
+and R25 to R29 from a review of the plan's changes that followed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R24
+     - Output power -19.9 dBm at ss_hot and -22.2 dBm at ff, 105 C, 1.62 V, detector gain 1.94
+       mV/deg. The network lost 9.9 dB into about 160 fF per output (56 fF of it on serpentine gate
+       lines), the balun followers 3.9 dB with 7 and 12 % second harmonic, the selector path 5.4 dB
+       and the output stage 8.1 dB.
+     - serious
+     - A budget for every step of the signal path: each amplifier beside its branch with short
+       equal gate lines, neutralized pairs, the network scaled to its load, LVT body-tied
+       followers, a selector sized by AC analysis, a body-tied output follower.
+     - The openloop bench's level table at every corner and at the fast and hot crossing;
+       ``output_power``, ``detector_gain``.
+   * - R25
+     - Body-tied balun followers lift vcm, the replica and the trim string by about 0.24 V at
+       ff_cold, so the string's top reaches about 2.14 V against 1.98 V. The tracking reference
+       needs about 17.7 mV a step at ss, 105 C, 1.62 V with res and cap low, whose top would reach
+       1.64 V against 1.62 V.
+     - serious
+     - vcm from a res_high_po to ground near 0.3 V at every corner, independent of the followers.
+       The string's top for the +3-sigma sample stays 0.15 V below the supply.
+     - The reference deck's string top at every corner and crossing; ``trim_authority``.
+   * - R26
+     - At l=0.5, 4 um2 units and about 9 uA the reference sits at an inversion coefficient of 0.4
+       to 1.6, so dV still follows absolute temperature, and a tracking product within 1.3 leaves
+       steps of 1.02 to 1.13 degrees for 9 degrees of authority.
+     - serious
+     - Each reference device a series stack of l=0.5 units at about 50 uA a branch. The product of
+       dV, shunt conductance step and R2 within 1.1 over corners and crossings.
+     - The reference's product and spread at every corner and crossing; ``trim_authority`` and
+       ``trim_step`` with samples.
+   * - R27
+     - Even without gate lines and with neutralized pairs, each network output carries about 117
+       fF, which leaves about 8.9 dB from bp to the gates. Scaling the network by 1.95 needs about
+       3.2 mA a follower and 38.5 mW.
+     - serious
+     - The network scaled by about 1.4 with the followers' current raised, and a power budget of
+       35 mW at tt.
+     - The level table; ``output_power``, ``active_power``.
+   * - R28
+     - At 1.62 V bp and bn cannot reach 250 mV with 4 % second harmonic: the follower's trough meets
+       its tail's saturation voltage and the common source's drain trough meets its gate's peak.
+     - serious
+     - LVT followers, the balun bench's headroom margins at ss_hot and ss_cold, and a bp and bn
+       budget of 220 mV set by them.
+     - The balun bench's headroom figures; the level table.
+   * - R29
+     - A search that ended three codes from another run of the same deck needs a decision wrong by
+       4 to 5 mV, which a threshold read after a high and a low decision would not show.
+     - serious
+     - The wake bench prints each decision's margin and the final tap skew in trim steps. A search
+       ending more than one step from the null is a fault to explain. The step cap stays at 1/24.
+     - The wake bench's decision margins at every corner; ``phase_error_calibrated``.

@@ -71,6 +71,15 @@ def fit_carrier(time, value, fc, start, stop):
     return abs(phasor), math.degrees(np.angle(phasor))
 
 
+def harmonic_amplitude(time, value, fc, start, stop, harmonic):
+    """Amplitude of value at harmonic times the carrier, over whole carrier cycles from start."""
+    if not 1 <= harmonic < SAMPLES_PER_CYCLE // 2:
+        raise MeasureError(f"harmonic {harmonic} is not resolved at {SAMPLES_PER_CYCLE} samples a cycle")
+    rows = resample_cycles(time, value, fc, start, stop)
+    angle = 2 * math.pi * harmonic * np.arange(SAMPLES_PER_CYCLE) / SAMPLES_PER_CYCLE
+    return abs(complex(np.mean(rows @ np.exp(-1j * angle)))) * 2.0 / SAMPLES_PER_CYCLE
+
+
 def spacing_errors(phases):
     """Deviation from 90 degrees of each adjacent spacing, last to first included."""
     count = len(phases)
@@ -294,6 +303,93 @@ def openloop_figures(table, fc, vdd):
     return figures
 
 
+def level_windows(windows):
+    """The last LEVEL_WINDOW_S of each symbol, in symbol order: list of (symbol phase, start, stop)."""
+    spans = []
+    for phase, begin, end in windows:
+        if end - begin < LEVEL_WINDOW_S:
+            raise MeasureError(f"symbol {phase} lasts {(end - begin) * 1e9:.3g} ns, shorter than the level window")
+        spans.append((phase, end - LEVEL_WINDOW_S, end))
+    return spans
+
+
+def worst_step_db(pairs):
+    """Largest loss in dB over (input, output) amplitude pairs, the most negative step."""
+    steps = []
+    for source, load in pairs:
+        if source <= 0 or load <= 0:
+            raise MeasureError("a node of the level table has no amplitude")
+        steps.append(20 * math.log10(load / source))
+    return min(steps)
+
+
+def level_table(table, levels, fc, windows):
+    """Carrier amplitude at every node of the signal-level table, over the end of each symbol.
+
+    A tap is selected while its own symbol is sent and idle otherwise. Where a node reads once a
+    symbol, the smallest and largest of the four are given. bp and bn give their smallest
+    fundamental and largest second harmonic. Each step is the worst symbol's (or tap's) loss:
+    the smallest pair gate against the mean of bp and bn, a tap selected against the same tap
+    idle, the follower gate against the selected tap, and rf_out against the follower gate.
+    """
+    spans = level_windows(windows)
+    if sorted(phase for phase, _, _ in spans) != [0, 90, 180, 270]:
+        raise MeasureError("the level table needs each of the four symbols once")
+
+    def amplitude(source, name, start, stop, harmonic=1):
+        value = harmonic_amplitude(source["time"], source[name], fc, start, stop, harmonic)
+        if harmonic == 1 and value < LEVEL_FLOOR_V:
+            raise MeasureError(f"{name} carries no carrier between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+        return value
+
+    balun = {name: [] for name in ("bp", "bn")}
+    second = {name: [] for name in ("bp", "bn")}
+    outputs, gates, idle, selected, follower, rf_out = [], [], [], [], [], []
+    idle_by_tap = {name: [] for name in TAP_NAMES}
+    selected_by_tap = {}
+    gate_steps, follower_steps, rf_out_steps = [], [], []
+    for phase, start, stop in spans:
+        for name in ("bp", "bn"):
+            fundamental = amplitude(table, name, start, stop)
+            balun[name].append(fundamental)
+            second[name].append(amplitude(table, name, start, stop, 2) / fundamental)
+        symbol_outputs = [amplitude(levels, f"out_{branch}", start, stop) for branch in BRANCHES]
+        symbol_gates = [amplitude(levels, f"gate_{branch}", start, stop) for branch in BRANCHES]
+        outputs += symbol_outputs
+        gates += symbol_gates
+        drive = 0.5 * (balun["bp"][-1] + balun["bn"][-1])
+        gate_steps.append((drive, min(symbol_gates)))
+
+        chosen = f"t{phase}"
+        for name in TAP_NAMES:
+            level = amplitude(table, name, start, stop)
+            if name == chosen:
+                selected.append(level)
+                selected_by_tap[name] = level
+            else:
+                idle.append(level)
+                idle_by_tap[name].append(level)
+        follower.append(amplitude(levels, "follower_gate", start, stop))
+        rf_out.append(amplitude(table, "rf_out", start, stop))
+        follower_steps.append((selected[-1], follower[-1]))
+        rf_out_steps.append((follower[-1], rf_out[-1]))
+
+    figures = {}
+    for name in ("bp", "bn"):
+        figures[f"lvl_{name}_mv"] = 1e3 * min(balun[name])
+        figures[f"lvl_{name}_h2_pct"] = 100 * max(second[name])
+    for label, values in (("out", outputs), ("gate", gates), ("idle", idle), ("selected", selected),
+                          ("follower", follower), ("rf_out", rf_out)):
+        figures[f"lvl_{label}_min_mv"] = 1e3 * min(values)
+        figures[f"lvl_{label}_max_mv"] = 1e3 * max(values)
+    figures["lvl_step_gate_db"] = worst_step_db(gate_steps)
+    figures["lvl_step_selected_db"] = worst_step_db(
+        [(float(np.mean(idle_by_tap[name])), selected_by_tap[name]) for name in TAP_NAMES])
+    figures["lvl_step_follower_db"] = worst_step_db(follower_steps)
+    figures["lvl_step_rf_out_db"] = worst_step_db(rf_out_steps)
+    return figures
+
+
 def tap_skew(table, fc, start, stop):
     """I/Q skew at the four taps over one window."""
     phases = []
@@ -451,6 +547,119 @@ def settle_skew(null_deg, gain_mv_per_deg, threshold_mv):
     return null_deg + threshold_mv / gain_mv_per_deg
 
 
+def rising_edges(time, value, level, start, stop):
+    """Rising crossings of level strictly after start and up to stop, linearly interpolated."""
+    above = value > level
+    index = np.flatnonzero(above[1:] & ~above[:-1])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    edges = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return edges[(edges > start) & (edges <= stop)]
+
+
+def code_at(search, when, threshold):
+    """Trim code read from the five code bits at one time."""
+    code = 0
+    for bit in range(4, -1, -1):
+        code = 2 * code + int(np.interp(when, search["time"], search[f"code{bit}"]) > threshold)
+    return code
+
+
+def search_decisions(search, taps, fc):
+    """The five decisions of the search, each with its trial code, margin and the taps' skew.
+
+    The search runs while cmp_en is high: SEARCH_CYCLES_PER_BIT rising clock edges a bit, the last
+    of them the decision edge, where the logic takes cmp. The comparator evaluated at the edge
+    before it, so the margin is the low-pass differential THRESHOLD_SAMPLE_S ahead of that edge,
+    and the skew is fitted over the TRIM_FIT_S before it, with the trial code settled.
+    """
+    time = search["time"]
+    vdd = table_constant(search, "vdd")
+    half = vdd / 2
+    start = crossing_time(time, search["cmp_en"], half)
+    if start is None:
+        raise MeasureError("cmp_en never rises, so the search never starts")
+    stop = crossing_time(time, search["cmp_en"], half, rising=False, after=start)
+    if stop is None:
+        raise MeasureError("cmp_en never falls, so the search never ends")
+    edges = rising_edges(time, search["clk"], half, start, stop)
+    expected = SEARCH_BITS * SEARCH_CYCLES_PER_BIT
+    if len(edges) != expected:
+        raise MeasureError(f"the search spans {len(edges)} clock edges, not {expected}")
+
+    difference = search["lp_p"] - search["lp_n"]
+    decisions = []
+    for index in range(SEARCH_BITS):
+        decide = edges[(index + 1) * SEARCH_CYCLES_PER_BIT - 1]
+        sample = edges[(index + 1) * SEARCH_CYCLES_PER_BIT - 2]
+        bit = SEARCH_BITS - 1 - index
+        trial = code_at(search, sample, half)
+        if (trial >> bit) & 1 != 1 or trial & ((1 << bit) - 1) != 0:
+            raise MeasureError(f"decision {index + 1} finds code {trial}, not a trial of bit {bit}")
+        high = float(np.interp(decide - THRESHOLD_SAMPLE_S, time, search["cmp"])) > half
+        after = code_at(search, decide + SEARCH_CODE_SETTLE_S, half)
+        if (after >> bit) & 1 != int(high) or after >> (bit + 1) != trial >> (bit + 1):
+            raise MeasureError(f"decision {index + 1} on code {trial} reads cmp {int(high)}, "
+                               f"but the code becomes {after}")
+        decisions.append({
+            "code": trial,
+            "margin_mv": 1e3 * float(np.interp(sample - THRESHOLD_SAMPLE_S, time, difference)),
+            "high": int(high),
+            "skew_deg": tap_skew(taps, fc, sample - TRIM_FIT_S, sample),
+            "final_code": after,
+        })
+    return decisions
+
+
+def search_figures(decisions, tap_skew_deg):
+    """Decisions as figures, the final code, and the calibrated skew in steps of the trim.
+
+    The detector's null is read as a code between the two nearest trials whose differentials
+    have opposite signs, so the final code's distance from it shows a decision that went the wrong
+    way. A search whose trials all decide one way has no null and no threshold bracket on that side.
+
+    The last two trials are one code apart, and the final code is one of them or the code below
+    both, so their skew difference is the trim step there.
+    """
+    if len(decisions) != SEARCH_BITS:
+        raise MeasureError(f"expected {SEARCH_BITS} decisions, got {len(decisions)}")
+    figures = {}
+    for number, decision in enumerate(decisions, start=1):
+        figures[f"decision{number}_code"] = decision["code"]
+        figures[f"decision{number}_margin_mv"] = decision["margin_mv"]
+        figures[f"decision{number}_high"] = decision["high"]
+        figures[f"decision{number}_skew_deg"] = decision["skew_deg"]
+    figures["decision_margin_min_mv"] = min(abs(decision["margin_mv"]) for decision in decisions)
+
+    # the comparator's threshold lies between these two, unless they cross
+    lows = [decision["margin_mv"] for decision in decisions if not decision["high"]]
+    highs = [decision["margin_mv"] for decision in decisions if decision["high"]]
+    if lows:
+        figures["decision_low_max_mv"] = max(lows)
+    if highs:
+        figures["decision_high_min_mv"] = min(highs)
+    last, before = decisions[-1], decisions[-2]
+    if abs(last["code"] - before["code"]) != 1:
+        raise MeasureError(f"the last two trials, codes {before['code']} and {last['code']}, are not one step apart")
+    step = abs(last["skew_deg"] - before["skew_deg"])
+    if step == 0:
+        raise MeasureError("the last trial step does not move the skew, so no step can be read")
+    figures["search_final_code"] = last["final_code"]
+
+    # zero of the differential between the nearest trials of opposite sign
+    pairs = [(above, below) for above in decisions for below in decisions
+             if above["margin_mv"] > 0 >= below["margin_mv"]]
+    if pairs:
+        above, below = min(pairs, key=lambda pair: abs(pair[0]["code"] - pair[1]["code"]))
+        null = above["code"] + (below["code"] - above["code"]) * above["margin_mv"] / \
+            (above["margin_mv"] - below["margin_mv"])
+        figures["detector_null_code"] = null
+        figures["final_from_null_codes"] = last["final_code"] - null
+    figures["trim_step_deg"] = step
+    figures["tap_skew_steps"] = tap_skew_deg / step
+    return figures
+
+
 def table_constant(table, name):
     """A supply or frequency written by the deck as a constant column."""
     values = table[name]
@@ -459,6 +668,12 @@ def table_constant(table, name):
     return float(values[0])
 
 
+TAP_NAMES = ("t0", "t90", "t180", "t270")
+BRANCHES = ("a", "b", "c", "d")
+LEVEL_COLUMNS = [f"out_{branch}" for branch in BRANCHES] + [f"gate_{branch}" for branch in BRANCHES] + \
+    ["follower_gate"]
+LEVEL_WINDOW_S = 19e-9
+LEVEL_FLOOR_V = 1e-6
 WAKE_COLUMNS = ["rf_out", "en", "done", "cal_error", "i_data", "q_data", "vdd", "fc_ghz"]
 OPENLOOP_COLUMNS = WAKE_COLUMNS + ["t0", "t90", "t180", "t270", "bp", "bn"]
 TAP_COLUMNS = ["t0", "t90", "t180", "t270", "fc_ghz"]
@@ -473,6 +688,10 @@ DAC_STEP_COLUMNS = ["vtrim_i", "vtrim_q", "code4", "vdd"]
 DAC_STEP_EARLY_S = 2e-9
 DAC_STEP_LATE_S = 4e-9
 DAC_STEP_FINAL_S = 10e-9
+SEARCH_COLUMNS = ["clk", "cmp", "cmp_en", "lp_p", "lp_n", "code4", "code3", "code2", "code1", "code0", "vdd"]
+SEARCH_BITS = 5
+SEARCH_CYCLES_PER_BIT = 3
+SEARCH_CODE_SETTLE_S = 5e-9
 THRESHOLD_START_S = 100e-9
 THRESHOLD_SAMPLE_S = 0.2e-9
 
@@ -567,12 +786,22 @@ def bench_figures(bench, folder):
     fc = table_constant(table, "fc_ghz") * 1e9
     vdd = table_constant(table, "vdd")
     if bench != "wake":
-        return openloop_figures(table, fc, vdd)
+        figures = openloop_figures(table, fc, vdd)
+        levels = read_table(os.path.join(folder, "openloop_levels.dat"), LEVEL_COLUMNS)
+        if len(levels["time"]) != len(table["time"]) or np.any(levels["time"] != table["time"]):
+            raise MeasureError("openloop_levels.dat and openloop.dat have different time points")
+        windows = symbol_windows(table["time"], table["i_data"], table["q_data"], vdd / 2, 0.0)
+        figures.update(level_table(table, levels, fc, windows))
+        return figures
 
     figures = wake_figures(table, fc, vdd)
     if figures["done_seen"]:
         taps = read_table(os.path.join(folder, "wake_taps.dat"), TAP_COLUMNS)
         figures["tap_skew_deg"] = idle_tap_skew(taps, table, fc, vdd)
+        search = read_table(os.path.join(folder, "wake_search.dat"), SEARCH_COLUMNS)
+        if len(search["time"]) != len(taps["time"]) or np.any(search["time"] != taps["time"]):
+            raise MeasureError("wake_search.dat and wake_taps.dat have different time points")
+        figures.update(search_figures(search_decisions(search, taps, fc), figures["tap_skew_deg"]))
     return figures
 
 

@@ -38,22 +38,35 @@ def group(prefix, count, make, note):
     return [f"{line} ; {note}" if note else line]
 
 
+def stack(prefix, drain, gate, source, args, count):
+    """Series units of the trim device's length, with parallel stacks joined by m and mult."""
+    nodes = [drain] + [f"{prefix}{index}" for index in range(1, args.pair_stack)] + [source]
+    lines = []
+    for index in range(args.pair_stack):
+        line = mos(f"x{prefix}{index}", nodes[index], gate, nodes[index + 1], "vss", NFET, args.pair_width, 0.5)
+        if count > 1:
+            line += f" m={count} mult={count}"
+        lines.append(line)
+    return lines
+
+
 def reference(args):
     lines = ["* constant-gm reference"]
     lines += group("xref_load", args.mirror_units, lambda name, note: mos(
         name, "ref_drain", "pgate", "vdd", "vdd", PFET, args.mirror_width, args.mirror_length, note),
-        "long and wide for mirror matching, weak inversion keeps headroom at 1.62 V")
+        "wide for headroom under the string top, long so the supply moves the ratio little")
     lines += group("xref_diode", args.mirror_units, lambda name, note: mos(
         name, "pgate", "pgate", "vdd", "vdd", PFET, args.mirror_width, args.mirror_length, note), "")
-    lines += group("xpair_diode", args.pair_units, lambda name, note: mos(
-        name, "ref_drain", "ref_drain", "vss", "vss", NFET, args.pair_width, 0.5, note),
-        "trim device length, so the current follows the shunt")
-    lines += group("xpair_wide", args.pair_ratio * args.pair_units, lambda name, note: mos(
-        name, "pgate", "ref_drain", "degeneration", "vss", NFET, args.pair_width, 0.5, note),
-        "four times the diode, mult draws the mismatch of sixteen units' area")
+    diode = stack("pair_diode", "ref_drain", "ref_drain", "vss", args, 1)
+    diode[0] += (f" ; {args.pair_stack} units in series, strong inversion at about 50 ua,"
+                 " so dv goes as 1/(k' r) like the shunt's step")
+    wide = stack("pair_wide", "pgate", "ref_drain", "degeneration", args, args.pair_ratio)
+    wide[0] += f" ; {args.pair_ratio} times the diode, mult draws the mismatch of the whole area"
+    lines += diode + wide
     nodes = ["degeneration"] + [f"deg{index}" for index in range(1, args.degeneration_units)] + ["vss"]
-    lines += [resistor(f"xdeg{index}", nodes[index], nodes[index + 1], 1, 4,
-                       "string units, so dv tracks the string resistance" if index == 0 else "")
+    lines += [resistor(f"xdeg{index}", nodes[index], nodes[index + 1], args.degeneration_width,
+                       args.degeneration_length,
+                       "the polyphase resistor's width and head share, so r tracks r2" if index == 0 else "")
               for index in range(args.degeneration_units)]
     return lines
 
@@ -75,18 +88,17 @@ def string(args):
     lines = ["", "* string feed"]
     lines += group("xfeed", args.feed_units, lambda name, note: mos(
         name, f"tap{TAPS}", "pgate", "vdd", "vdd", PFET, args.mirror_width, args.mirror_length, note),
-        "reference mirror units, the string carries a multiple of the reference current")
+        "reference mirror units, half the reference current keeps 0.15 v of headroom in weak inversion")
     lines += ["", "* string"]
-    lines += [resistor(f"xstring{index}", f"tap{index + 1}", f"tap{index}", args.string_width, 4,
-                       "degeneration unit widened by the feed ratio, same dv at lower impedance"
-                       if index == 0 else "")
+    lines += [resistor(f"xstring{index}", f"tap{index + 1}", f"tap{index}", args.string_width,
+                       args.string_length, "dv of about 12.3 mv at tt" if index == 0 else "")
               for index in range(TAPS)]
     for tap in args.hold_taps:
         lines.append(f"xhold{tap} tap{tap} vss sky130_fd_pr__cap_mim_m3_1 w={args.hold_side:g} l={args.hold_side:g}"
                      + (" ; switch charge then moves the string by a near constant, not by odd against even codes"
                         if tap == args.hold_taps[0] else ""))
-    lines += group("xreplica", args.feed_units // args.mirror_units, replica,
-                   "one shunt per reference current, code 0 sits at the shunt threshold")
+    lines += group("xreplica", args.replica_units, replica,
+                   "code 0 a little above the shunt threshold, wider lowers the string top but slows the shunt at ss_cold")
     return lines
 
 
@@ -153,16 +165,20 @@ def netlist(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "cir/vq_dac.sp"))
-    parser.add_argument("--mirror-units", type=int, default=4)
-    parser.add_argument("--mirror-width", type=float, default=14)
-    parser.add_argument("--mirror-length", type=float, default=1.8)
-    parser.add_argument("--feed-units", type=int, default=12)
-    parser.add_argument("--pair-units", type=int, default=4)
+    parser.add_argument("--mirror-units", type=int, default=8)
+    parser.add_argument("--mirror-width", type=float, default=40)
+    parser.add_argument("--mirror-length", type=float, default=2)
+    parser.add_argument("--feed-units", type=int, default=4)
+    parser.add_argument("--pair-stack", type=int, default=6)
     parser.add_argument("--pair-ratio", type=int, default=4)
     parser.add_argument("--pair-width", type=float, default=8)
-    parser.add_argument("--degeneration-units", type=int, default=4)
+    parser.add_argument("--degeneration-units", type=int, default=3)
+    parser.add_argument("--degeneration-width", type=float, default=2.85)
+    parser.add_argument("--degeneration-length", type=float, default=8.87)
     parser.add_argument("--string-width", type=float, default=3)
-    parser.add_argument("--start-width", type=float, default=1)
+    parser.add_argument("--string-length", type=float, default=3.3)
+    parser.add_argument("--replica-units", type=int, default=10)
+    parser.add_argument("--start-width", type=float, default=4)
     parser.add_argument("--inverter-scale", type=float, default=4)
     parser.add_argument("--switch-width", type=float, default=2)
     parser.add_argument("--switch-length", type=float, default=0.35)
@@ -172,8 +188,6 @@ def main(argv=None):
     parser.add_argument("--hold-side", type=float, default=22.4)
     parser.add_argument("--no-trees", action="store_true", help="reference and string alone")
     args = parser.parse_args(argv)
-    if args.feed_units % args.mirror_units:
-        parser.error("the feed must be a whole multiple of the mirror")
     Path(args.out).write_text(netlist(args))
     return 0
 

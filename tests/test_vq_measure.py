@@ -253,9 +253,55 @@ def test_trim_step_sign_does_not_matter():
 
 # whole wake record
 
+CLOCK_PERIOD = 40e-9
+KICK = 40e-3
+
+
+def search_record(time, done_at, null_code=21.3, gain=4e-3, step_deg=0.5, follow_cmp=True,
+                  extra_cycles=0):
+    """Clock, comparator, low-pass and code of a five-bit search that ends just before done.
+
+    The low-pass differential is gain times the trial's skew until the comparator's sampling edge,
+    then jumps by KICK until the decision edge, so a margin read at the wrong edge is off by 40 mV.
+    cmp holds the sampled decision from the sampling edge and the opposite after the decision edge.
+    Returns the record's columns and the code at every time.
+    """
+    edges = 20e-9 + CLOCK_PERIOD * np.arange(int((done_at - 20e-9) / CLOCK_PERIOD) + 1)
+    last = edges[-1] if edges[-1] < done_at else edges[-2]
+    start = last - 15 * CLOCK_PERIOD
+    clock = np.where((time >= 20e-9) & (np.mod(time - 20e-9, CLOCK_PERIOD) < CLOCK_PERIOD / 2), VDD, 0.0)
+    cmp_en = np.where((time > start + 1e-9) & (time < last + 1e-9 + extra_cycles * CLOCK_PERIOD), VDD, 0.0)
+
+    difference = np.zeros_like(time)
+    cmp = np.zeros_like(time)
+    code = np.full(time.shape, 16)
+    trial = 16
+    for index in range(5):
+        bit = 4 - index
+        previous = start + 3 * index * CLOCK_PERIOD
+        sample = previous + 2 * CLOCK_PERIOD
+        decide = sample + CLOCK_PERIOD
+        margin = gain * step_deg * (null_code - trial)
+        high = margin > 0
+        difference[(time > previous + 1e-9) & (time <= sample)] = margin
+        difference[(time > sample) & (time <= decide + 1e-9)] = margin + KICK
+        cmp[(time > sample + 0.3e-9) & (time <= decide + 0.3e-9)] = VDD * high
+        cmp[(time > decide + 0.3e-9) & (time <= decide + 20e-9)] = VDD * (not high)
+        kept = high if follow_cmp else not high
+        following = trial if kept else trial - (1 << bit)
+        if bit > 0:
+            following += 1 << (bit - 1)
+        code[time > decide + 1e-9] = following
+        trial = following
+    bits = [((code >> bit) & 1) * VDD for bit in range(4, -1, -1)]
+    columns = [clock, cmp, cmp_en, 0.4 + difference / 2, 0.4 - difference / 2] + bits + \
+        [np.full_like(time, VDD)]
+    return columns, code
+
+
 def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 180, 270),
                amplitudes=(0.1, 0.1, 0.1, 0.1), tap_skew_deg=1.5, selected_lag_deg=10.0,
-               partner_lag_deg=0.8):
+               partner_lag_deg=0.8, null_code=21.3, step_deg=0.5, follow_cmp=True, extra_cycles=0):
     t_en = 20e-9
     first_end = done_at + 100e-9
     ends = [first_end, first_end + 60e-9, first_end + 120e-9, first_end + 180e-9]
@@ -281,8 +327,13 @@ def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 18
     data = np.column_stack([x for column in columns for x in (time, column)])
     np.savetxt(path, data)
 
-    # taps settle to their calibrated skew once done rises, the selected tap lags by the load and
-    # its pair partner by a little
+    search, code = search_record(time, done_at, null_code=null_code, step_deg=step_deg,
+                                 follow_cmp=follow_cmp, extra_cycles=extra_cycles)
+    data = np.column_stack([x for column in search for x in (time, column)])
+    np.savetxt(os.path.join(os.path.dirname(path), "wake_search.dat"), data)
+
+    # taps follow the trial code during the search and settle to their calibrated skew once done
+    # rises, the selected tap lags by the load and its pair partner by a little
     symbol_at = np.full(time.shape, -1)
     begin = 0.0
     for symbol, end in zip(order, ends):
@@ -294,7 +345,7 @@ def write_wake(path, skew_deg=5.0, done_at=1.0e-6, error=False, order=(0, 90, 18
         loaded = np.where((symbol_at == nominal_phase) & (time > done_at), selected_lag_deg, 0.0)
         loaded += np.where((symbol_at == partner) & (time > done_at), partner_lag_deg, 0.0)
         final = carrier(time, 0.3, nominal_phase + skewed * tap_skew_deg - loaded)
-        early = carrier(time, 0.3, nominal_phase + skewed * 8.0)
+        early = carrier(time, 0.3, nominal_phase + skewed * step_deg * (null_code - code))
         taps.append(np.where(time > done_at, final, early))
     columns = taps + [np.full_like(time, FC / 1e9)]
     data = np.column_stack([x for column in columns for x in (time, column)])
@@ -679,3 +730,258 @@ def test_missing_or_garbled_dac_step_record_fails(tmp_path):
     assert vm.main(["dac_step", "--dir", str(tmp_path)]) == 1
     (tmp_path / "dac_step.dat").write_text("0 1 2\nnot numbers here\n")
     assert vm.main(["dac_step", "--dir", str(tmp_path)]) == 1
+
+
+# wake search decisions
+
+def test_wake_reads_each_decision(tmp_path):
+    write_wake(tmp_path / "wake.dat", null_code=21.3, step_deg=0.5, tap_skew_deg=0.4)
+    figures = vm.bench_figures("wake", str(tmp_path))
+    codes = [figures[f"decision{n}_code"] for n in range(1, 6)]
+    highs = [figures[f"decision{n}_high"] for n in range(1, 6)]
+    margins = [figures[f"decision{n}_margin_mv"] for n in range(1, 6)]
+    assert codes == [16, 24, 20, 22, 21]
+    assert highs == [1, 0, 1, 0, 1]
+    # 4 mV/deg times 0.5 deg a code times the distance to code 21.3
+    assert margins == pytest.approx([10.6, -5.4, 2.6, -1.4, 0.6], abs=0.01)
+    assert figures["decision1_skew_deg"] == pytest.approx(2.65, abs=0.02)
+    assert figures["decision5_skew_deg"] == pytest.approx(0.15, abs=0.02)
+    assert figures["decision_margin_min_mv"] == pytest.approx(0.6, abs=0.01)
+    assert figures["decision_low_max_mv"] == pytest.approx(-1.4, abs=0.01)
+    assert figures["decision_high_min_mv"] == pytest.approx(0.6, abs=0.01)
+    assert figures["search_final_code"] == 21
+    assert figures["detector_null_code"] == pytest.approx(21.3, abs=0.01)
+    assert figures["trim_step_deg"] == pytest.approx(0.5, abs=0.02)
+    assert figures["tap_skew_steps"] == pytest.approx(0.8, abs=0.05)
+
+
+def test_wake_search_that_clears_the_last_bit(tmp_path):
+    write_wake(tmp_path / "wake.dat", null_code=10.7, step_deg=0.6, tap_skew_deg=-0.3)
+    figures = vm.bench_figures("wake", str(tmp_path))
+    assert [figures[f"decision{n}_code"] for n in range(1, 6)] == [16, 8, 12, 10, 11]
+    assert [figures[f"decision{n}_high"] for n in range(1, 6)] == [0, 1, 0, 1, 0]
+    assert figures["decision5_margin_mv"] == pytest.approx(-0.72, abs=0.01)
+    assert figures["search_final_code"] == 10
+    assert figures["trim_step_deg"] == pytest.approx(0.6, abs=0.02)
+    assert figures["tap_skew_steps"] == pytest.approx(-0.5, abs=0.05)
+
+
+def test_wake_search_whose_code_ignores_cmp_fails(tmp_path):
+    write_wake(tmp_path / "wake.dat", follow_cmp=False)
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_search_of_the_wrong_length_fails(tmp_path):
+    write_wake(tmp_path / "wake.dat", extra_cycles=1)
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_without_search_record_fails(tmp_path):
+    write_wake(tmp_path / "wake.dat")
+    os.remove(tmp_path / "wake_search.dat")
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_search_record_fails(tmp_path):
+    write_wake(tmp_path / "wake.dat")
+    (tmp_path / "wake_search.dat").write_text("0 1 2\nnot numbers here\n")
+    assert vm.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def decisions_with(margins, codes=(16, 24, 20, 22, 21), skews=(2.6, -1.4, 0.6, -0.4, 0.1)):
+    return [{"code": code, "margin_mv": margin, "high": int(margin > 0), "skew_deg": skew,
+             "final_code": 21} for code, margin, skew in zip(codes, margins, skews)]
+
+
+def test_smallest_margin_in_both_orders():
+    forward = vm.search_figures(decisions_with([10.6, -5.4, 2.6, -0.3, 0.6]), 0.2)
+    backward = vm.search_figures(decisions_with([0.6, -0.3, 2.6, -5.4, 10.6]), 0.2)
+    assert forward["decision_margin_min_mv"] == pytest.approx(0.3)
+    assert backward["decision_margin_min_mv"] == pytest.approx(0.3)
+
+
+def test_threshold_bracket_in_both_orders():
+    margins = [10.6, -5.4, 2.6, -0.3, 0.6]
+    for order in (margins, margins[::-1]):
+        figures = vm.search_figures(decisions_with(order), 0.2)
+        assert figures["decision_low_max_mv"] == pytest.approx(-0.3)
+        assert figures["decision_high_min_mv"] == pytest.approx(0.6)
+
+
+def test_threshold_bracket_of_a_one_sided_search():
+    figures = vm.search_figures(decisions_with([9.0, 5.0, 3.0, 2.0, 1.0], codes=(16, 24, 28, 30, 31)), 0.2)
+    assert figures["decision_high_min_mv"] == pytest.approx(1.0)
+    assert "decision_low_max_mv" not in figures
+    assert "detector_null_code" not in figures
+
+
+def test_null_between_the_nearest_trials_of_opposite_sign():
+    figures = vm.search_figures(decisions_with([10.6, -5.4, 2.6, -1.4, 0.6]), 0.2)
+    assert figures["detector_null_code"] == pytest.approx(21.3)
+    assert figures["final_from_null_codes"] == pytest.approx(-0.3)
+
+
+def test_null_of_a_search_that_ends_two_codes_off():
+    # an offset of 1.5 mV clears the last bit although the differential on code 21 is positive
+    decisions = decisions_with([10.6, -5.4, 2.6, -1.4, 0.6])
+    decisions[4]["high"] = 0
+    for decision in decisions:
+        decision["final_code"] = 20
+    figures = vm.search_figures(decisions, 0.2)
+    assert figures["detector_null_code"] == pytest.approx(21.3)
+    assert figures["final_from_null_codes"] == pytest.approx(-1.3)
+    assert figures["decision_low_max_mv"] == pytest.approx(0.6)
+    assert figures["decision_high_min_mv"] == pytest.approx(2.6)
+
+
+def test_skew_in_steps_takes_the_last_trial_step():
+    figures = vm.search_figures(decisions_with([10.6, -5.4, 2.6, -1.4, 0.6]), 0.25)
+    assert figures["trim_step_deg"] == pytest.approx(0.5)
+    assert figures["tap_skew_steps"] == pytest.approx(0.5)
+
+
+def test_last_trials_apart_by_more_than_a_step_fail():
+    with pytest.raises(vm.MeasureError):
+        vm.search_figures(decisions_with([1, -1, 1, -1, 1], codes=(16, 24, 20, 22, 20)), 0.2)
+
+
+def test_search_needs_five_decisions():
+    with pytest.raises(vm.MeasureError):
+        vm.search_figures(decisions_with([1, -1, 1, -1]), 0.2)
+
+
+# signal-level table of the openloop bench
+
+SYMBOL_BITS = {0: (0, 0), 90: (0, 1), 180: (1, 1), 270: (1, 0)}
+BASE_LEVELS = {
+    "bp": (0.202, 0.200, 0.205, 0.203), "bn": (0.188, 0.188, 0.188, 0.188),
+    "out_a": (0.064, 0.065, 0.066, 0.065), "out_b": (0.066, 0.066, 0.066, 0.066),
+    "out_c": (0.065, 0.065, 0.065, 0.065), "out_d": (0.065, 0.0655, 0.065, 0.065),
+    "gate_a": (0.050, 0.052, 0.054, 0.056), "gate_b": (0.053, 0.053, 0.053, 0.053),
+    "gate_c": (0.053, 0.053, 0.053, 0.053), "gate_d": (0.053, 0.053, 0.053, 0.053),
+    "t0": (0.120, 0.160, 0.160, 0.160), "t90": (0.155, 0.116, 0.155, 0.155),
+    "t180": (0.163, 0.163, 0.121, 0.163), "t270": (0.153, 0.153, 0.153, 0.118),
+    "follower_gate": (0.084, 0.082, 0.085, 0.083), "rf_out": (0.033, 0.032, 0.033, 0.0325),
+}
+
+
+def write_openloop(folder, levels=BASE_LEVELS, second=None, symbol_s=45e-9):
+    """Openloop records in which each node carries its level over the last 19 ns of each symbol.
+
+    Before that every node is half as large again, so a longer window reads high. second gives
+    the second harmonic of a node as a fraction of its fundamental, one value a symbol.
+    """
+    second = second or {"bp": (0.05, 0.07, 0.06, 0.05), "bn": (0.12, 0.12, 0.12, 0.12)}
+    time = uneven_time(4 * symbol_s)
+    index = np.minimum((time / symbol_s).astype(int), 3)
+    settled = time > (index + 1) * symbol_s - 19.2e-9
+    symbols = np.array([0, 90, 180, 270])[index]
+    phases = {"bp": 0.0, "bn": 180.0, "t0": 0.0, "t90": 90.0, "t180": 180.0, "t270": 270.0}
+
+    def node(name):
+        amplitude = np.array(levels[name])[index] * np.where(settled, 1.0, 1.5)
+        phase = symbols if name in ("rf_out", "follower_gate") else phases.get(name, 45.0)
+        value = carrier(time, amplitude, phase)
+        if name in second:
+            value += np.array(second[name])[index] * amplitude * np.cos(4 * math.pi * FC * time + 0.5)
+        return value
+
+    i_data = np.array([SYMBOL_BITS[s][0] for s in (0, 90, 180, 270)])[index] * VDD
+    q_data = np.array([SYMBOL_BITS[s][1] for s in (0, 90, 180, 270)])[index] * VDD
+    columns = [node("rf_out"), np.full_like(time, VDD), np.full_like(time, VDD), np.zeros_like(time),
+               i_data, q_data, np.full_like(time, VDD), np.full_like(time, FC / 1e9)] + \
+        [node(name) for name in ("t0", "t90", "t180", "t270", "bp", "bn")]
+    np.savetxt(folder / "openloop.dat", np.column_stack([x for column in columns for x in (time, column)]))
+    columns = [node(name) for name in vm.LEVEL_COLUMNS]
+    np.savetxt(folder / "openloop_levels.dat", np.column_stack([x for column in columns for x in (time, column)]))
+
+
+def test_harmonic_amplitude_reads_second_and_third():
+    time = uneven_time(20e-9)
+    value = 0.3 + 0.2 * np.cos(2 * math.pi * FC * time) + 0.02 * np.cos(4 * math.pi * FC * time + 1.0) \
+        + 0.01 * np.cos(6 * math.pi * FC * time)
+    assert vm.harmonic_amplitude(time, value, FC, 1e-9, 19e-9, 1) == pytest.approx(0.2, rel=5e-3)
+    assert vm.harmonic_amplitude(time, value, FC, 1e-9, 19e-9, 2) == pytest.approx(0.02, rel=2e-2)
+    assert vm.harmonic_amplitude(time, value, FC, 1e-9, 19e-9, 3) == pytest.approx(0.01, rel=5e-2)
+
+
+def test_harmonic_beyond_the_grid_fails():
+    time = uneven_time(5e-9)
+    with pytest.raises(vm.MeasureError):
+        vm.harmonic_amplitude(time, np.zeros_like(time), FC, 1e-9, 4e-9, 16)
+
+
+def test_level_table_reads_every_node(tmp_path):
+    write_openloop(tmp_path)
+    figures = vm.bench_figures("openloop", str(tmp_path))
+    assert figures["lvl_bp_mv"] == pytest.approx(200.0, rel=5e-3)
+    assert figures["lvl_bn_mv"] == pytest.approx(188.0, rel=5e-3)
+    assert figures["lvl_bp_h2_pct"] == pytest.approx(7.0, abs=0.2)
+    assert figures["lvl_bn_h2_pct"] == pytest.approx(12.0, abs=0.3)
+    expected = {"out": (64.0, 66.0), "gate": (50.0, 56.0), "idle": (153.0, 163.0),
+                "selected": (116.0, 121.0), "follower": (82.0, 85.0), "rf_out": (32.0, 33.0)}
+    for label, (smallest, largest) in expected.items():
+        assert figures[f"lvl_{label}_min_mv"] == pytest.approx(smallest, rel=5e-3)
+        assert figures[f"lvl_{label}_max_mv"] == pytest.approx(largest, rel=5e-3)
+    # gate_a's 50 mV against the mean of 202 and 188 mV, in the first symbol
+    assert figures["lvl_step_gate_db"] == pytest.approx(20 * math.log10(50 / 195), abs=0.02)
+    # t180 selected at 121 mV against its own 163 mV idle
+    assert figures["lvl_step_selected_db"] == pytest.approx(-2.59, abs=0.03)
+    # the first symbol's 84 against 120 mV, and the third symbol's 33 against 85 mV
+    assert figures["lvl_step_follower_db"] == pytest.approx(20 * math.log10(84 / 120), abs=0.02)
+    assert figures["lvl_step_rf_out_db"] == pytest.approx(20 * math.log10(33 / 85), abs=0.02)
+    assert {"pout_dbm", "phase_error_deg", "tap_amp_min_mv", "balun_ratio_db"} <= set(figures)
+
+
+def test_level_table_picks_the_worst_in_both_orders(tmp_path):
+    reversed_levels = {name: values[::-1] for name, values in BASE_LEVELS.items()}
+    # each tap stays selected in its own symbol
+    for name in ("t0", "t90", "t180", "t270"):
+        reversed_levels[name] = BASE_LEVELS[name]
+    write_openloop(tmp_path, levels=reversed_levels,
+                   second={"bp": (0.05, 0.06, 0.07, 0.05), "bn": (0.12, 0.12, 0.12, 0.12)})
+    figures = vm.bench_figures("openloop", str(tmp_path))
+    assert figures["lvl_bp_mv"] == pytest.approx(200.0, rel=5e-3)
+    assert figures["lvl_bp_h2_pct"] == pytest.approx(7.0, abs=0.2)
+    assert figures["lvl_gate_min_mv"] == pytest.approx(50.0, rel=5e-3)
+    assert figures["lvl_gate_max_mv"] == pytest.approx(56.0, rel=5e-3)
+    assert figures["lvl_follower_min_mv"] == pytest.approx(82.0, rel=5e-3)
+    assert figures["lvl_step_rf_out_db"] == pytest.approx(20 * math.log10(33 / 85), abs=0.02)
+    assert figures["lvl_step_gate_db"] == pytest.approx(20 * math.log10(50 / 195), abs=0.02)
+
+
+def test_selected_step_takes_the_worst_tap_in_both_orders(tmp_path):
+    levels = dict(BASE_LEVELS)
+    levels["t270"] = (0.153, 0.153, 0.153, 0.100)
+    write_openloop(tmp_path, levels=levels)
+    assert vm.bench_figures("openloop", str(tmp_path))["lvl_step_selected_db"] == \
+        pytest.approx(20 * math.log10(100 / 153), abs=0.05)
+    levels["t270"] = BASE_LEVELS["t270"]
+    levels["t0"] = (0.100, 0.160, 0.160, 0.160)
+    write_openloop(tmp_path, levels=levels)
+    assert vm.bench_figures("openloop", str(tmp_path))["lvl_step_selected_db"] == \
+        pytest.approx(20 * math.log10(100 / 160), abs=0.05)
+
+
+def test_level_table_without_levels_record_fails(tmp_path):
+    write_openloop(tmp_path)
+    (tmp_path / "openloop_levels.dat").unlink()
+    assert vm.main(["openloop", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_levels_record_fails(tmp_path):
+    write_openloop(tmp_path)
+    (tmp_path / "openloop_levels.dat").write_text("0 1 2\nnot numbers here\n")
+    assert vm.main(["openloop", "--dir", str(tmp_path)]) == 1
+
+
+def test_level_table_with_short_symbols_fails(tmp_path):
+    write_openloop(tmp_path, symbol_s=18e-9)
+    assert vm.main(["openloop", "--dir", str(tmp_path)]) == 1
+
+
+def test_level_node_without_carrier_fails(tmp_path):
+    levels = dict(BASE_LEVELS)
+    levels["follower_gate"] = (0.084, 0.0, 0.085, 0.083)
+    write_openloop(tmp_path, levels=levels)
+    assert vm.main(["openloop", "--dir", str(tmp_path)]) == 1

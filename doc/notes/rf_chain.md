@@ -155,3 +155,74 @@ With the constant-gm dV of 20 mV at ss_hot, V0 + 32 dV is 1.53 V against 1.42 V.
 The trim side effect on amplitude within 8 codes of mid-scale is 0.6 to 0.8 dB, against 0.3 dB.
 
 Under the full carrier at tt, bp and bn carry 37 mV of common mode against 278 mV of differential signal, because bn is about 29 % larger than bp. The polyphase passes it, so the pair gates see 20 mV of common mode against 96 mV differential, and the pairs leave 5 mV (1.7 %) on every tap at the same phase. This common mode is the source of the 0/180 and 90/270 errors at the taps (about 1.0 and 2.0 degrees at code 16): it is nearly in phase with t0 and t180, where it mostly changes the amplitude, and nearly in quadrature with t90 and t270, where it turns the phase. The detector works on the tap differences and does not see it. Bringing both errors below 0.5 degrees needs the tap common mode below about 0.4 %, so the balun must come to within about 3 % in amplitude under the carrier, or the pairs must reject four times more.
+
+## LVT balun
+
+The terminated balun's common gate and common source are kept, and its outputs are driven by LVT followers (`sky130_fd_pr__nfet_01v8_lvt`, w=160 l=0.15) whose bodies are tied to their sources. In the layout each follower sits in an isolated p-well inside a deep n-well, with the n-well ring at vdd and the p-tap at the source. The follower then loses no gain to the body effect, and its gate-source voltage at ss_hot falls from 0.74 to 0.67 V (2 mA, source body-tied in both, `.op` of the device alone). Each follower carries 2 mA (tails of m=40 units on nbias) against 1.5 mA before. Its tails are fed from nbias through 10 kohm and 1.8 pF inside the balun, because their drains reach triode at the follower's trough, and the carrier that their gate capacitance put on nbias reached every tail of the polyphase and the selector. With the filter the 90/270 separation at rf_out at ss_hot fell from 1.85 to 0.17 degrees and the common mode at rf_out from 1.81 to 0.32 %.
+
+vcm no longer follows the followers. It is set by a res_high_po to ground (w=1, length `vcm_length`, 9.1 um by default for 3.3 kohm) that carries the trim string's current and 50 uA from a PMOS mirror of the balun's 100 uA replica current. The length assumes 20 uA of string current, and each um of it adds 325 ohm. vcm reads 0.20 to 0.27 V over the corners, below the 0.3 V aimed at, because at ss_hot the string's top must stay 0.15 V under vdd and a longer resistor would break that.
+
+The p-well to deep n-well junction is the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn`, about 60 fF on each follower source for a 13.4 um square well. With it in the schematic the pd bench's operating point did not converge at tt, 105 C, 1.98 V (gmin and source stepping failed, the follower sources at 2e5 V), so it is not instanced and the follower sources lack that capacitance.
+
+### Balun bench
+
+`bench/balun.sp` runs vq_core under the -5 dBm carrier from 50 ohm with the code held at 10000 and symbol 0, for 100 ns, and `meas/vq_balun.py` fits the last 40 ns. It prints:
+
+| Figure | Meaning |
+|---|---|
+| `bp_mv`, `bn_mv` | fundamental amplitude |
+| `bp_h2_pct`, `bn_h2_pct` | second harmonic against the fundamental |
+| `balun_ratio_db`, `balun_phase_deg` | bn against bp, ratio and phase off 180 degrees |
+| `cs_gate_over_drain_mv`, `cs_vth_mv`, `cs_margin_mv` | the common source's largest gate less drain, its threshold at that instant, and the threshold less that peak (positive in saturation) |
+| `follower_margin_mv` | the lower follower trough less its tail's saturation voltage |
+| `follower_swing_ratio` | carrier current through the larger coupling capacitor against its follower's bias |
+| `follower_id_low_ratio` | the lowest follower current against its bias |
+| `vcm_v`, `string_headroom_v` | vcm, and vdd less the trim string's top |
+| `balun_ma` | the balun's supply current |
+
+Figures from `signoff sim` of the balun bench in a scratch configuration at the four corners and at ff_hot_low_supply (ff, 105 C, 1.62 V, from `bench/crossings.toml`), on the schematic, with the polyphase and selector extracted and without mismatch (run `build/work_balun/v5_balun`):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low_supply |
+|---|---|---|---|---|---|
+| bp, bn (mV) | 265, 278 | 272, 265 | 304, 305 | 263, 268 | 236, 234 |
+| second harmonic, bp and bn (%) | 5.4, 4.7 | 6.0, 8.7 | 6.8, 8.1 | 2.4, 1.7 | 4.8, 3.0 |
+| balance (dB, deg off 180) | 0.42, 0.61 | -0.21, -1.36 | 0.01, -0.37 | 0.19, 2.20 | -0.08, 0.11 |
+| common source margin (mV) | 130 | -101 | 9 | 475 | 33 |
+| follower margin (mV) | 104 | -98 | -69 | 408 | 67 |
+| follower swing ratio | 0.53 | 0.54 | 0.65 | 0.52 | 0.45 |
+| vcm (V) | 0.235 | 0.270 | 0.213 | 0.201 | 0.255 |
+| string headroom (V) | 0.42 | 0.149 | 0.32 | 0.68 | 0.19 |
+| balun current (mA) | 8.58 | 7.70 | 7.63 | 9.42 | 8.16 |
+
+The first balun in the same bench at ss_hot read 202 and 188 mV, 6.7 and 12.1 % of second harmonic, -0.62 dB and -1.39 degrees, and margins of -68 and -102 mV (run `build/work_balun/v0r`). The budget of 220 mV with at most 5 % of second harmonic at ss_hot is not met: the level is above it, but at 1.62 V both margins are negative at ss_hot, and the follower's at ss_cold, so the common source leaves saturation at its gate's peak and the tails at the followers' trough. The balance misses 0.3 dB at tt and 1 degree at ss_hot and ff_cold. The trim string's top sits 0.149 V under vdd at ss_hot, on its 0.15 V limit, with the DAC of the commit this was run against.
+
+### Chain
+
+The openloop, trim, detector and s22 benches were run in a scratch configuration whose cells are this balun with the committed `vq_dac`, beside the same configuration with the terminated balun (runs `build/work_balun/v5_*` and `v0_*`), on the schematic with the polyphase and selector extracted, without mismatch. Wake runs and mismatch samples were not run.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output power (dBm) | -15.41 (-17.30) | -17.28 (-19.86) | -13.42 (-15.99) | -12.56 (-13.35) |
+| separation 0/180 at rf_out (deg) | -0.43 (-0.28) | -0.09 (-0.45) | -0.32 (-0.24) | -0.59 (-0.63) |
+| separation 90/270 at rf_out (deg) | 1.20 (1.00) | -0.22 (0.23) | 0.69 (0.97) | 0.60 (0.34) |
+| common mode at rf_out (%) | 1.14 (0.95) | 0.28 (0.43) | 0.65 (0.99) | 0.66 (0.53) |
+| smallest idle tap (mV) | 207 (164) | 197 (144) | 265 (193) | 242 (218) |
+| active power, openloop (mW) | 34.1 (32.4) | 27.8 (26.3) | 29.0 (27.5) | 40.2 (38.3) |
+| trim authority (deg) | 10.33 | 8.88 (8.92) | 10.90 (11.31) | 11.15 |
+| largest trim step (deg) | 0.78 | 0.70 (0.73) | 0.90 (0.92) | 0.81 |
+| detector gain (mV/deg) | 2.81 | 2.72 | 3.68 | 3.32 |
+| detector null (deg) | 0.22 | 0.02 | 0.19 | 0.05 |
+| S22, worst symbol (dB) | -18.6 | -15.9 | -19.1 | -14.6 |
+
+Figures of the terminated balun in the same configuration are in parentheses. The output power rises by 0.8 to 2.6 dB, and at ff_hot_low_supply (nominal resistors and capacitors, as in `bench/crossings.toml`) the openloop bench reads -18.84 dBm against -20.48. The pd bench reads 2.97, 2.94 and 4.60 uA at tt, ss_hot and ff_cold (105 C, 1.98 V), as before. The detector gain still misses 3 mV/deg at tt and ss_hot. The separations improve at ss_hot and ss_cold, but the 90/270 separation grows by 0.20 degrees at tt and 0.26 at ff_cold, and the common mode at rf_out by 0.19 and 0.13 %, where the balun's amplitude ratio (0.41 dB at tt) and phase (2.2 degrees at ff_cold) are furthest from balance.
+
+### Failed versions
+
+| Version | What failed | Cause | Fix |
+|---|---|---|---|
+| LVT followers at 2 mA, tails on nbias, junctions of a single-finger device, a 300 um2 well as the kit's diode, 30 fF on the common gate's drain | Balun bench at ss_hot: bp and bn 250 and 252 mV, but the follower current swung 2.1 mA against its 1.9 mA and dipped to 6 % of it, margins -104 and -74 mV, second harmonic 10 and 13 % | About 300 fF on each follower source (its own drain junction, now on the source, the tail's junctions and gate overlap, the well), beside the polyphase's input | Junctions of 16 fingers, tails in shared-drain pairs, a 180 um2 well: the follower dips to 12 % and the second harmonic falls to 7.6 and 10.3 % |
+| The same with the loads at 0.85 and 0.9 of 200 and 268 ohm | bp 234 and 243 mV, common source margins -9 and -42 mV, second harmonic still 7 to 8 %, the balance 0.46 dB and 2.1 degrees, the openloop separations at ss_hot -2.1 and 3.3 degrees | The input stage's own second harmonic (4 % in both drain currents) remains, and the balance moves with the loads | Not kept |
+| 30 fF on the common gate's drain, tails on nbias | Openloop at ss_hot: -17.49 dBm, but separations -1.96 and 2.61 degrees and 2.8 % of common mode at rf_out, against -0.45, 0.23 and 0.43 % before | The balun's phase (1.95 degrees) and the carrier on nbias (2.06 against 1.42 mV) | 19 fF brought the phase to -0.61 degrees and the separations to -0.41 and 1.85, and the tail filter to -0.49 and 0.17 |
+| Tails at 1.5 mA (m=30) | Separations -1.92 and 2.30 degrees at ss_hot, 0.48 dB less output | The tail's current was not the source of the nbias ripple | Not kept |
+| 19 fF on the common gate's drain | 90/270 separation 1.33 degrees at tt and 0.68 at ff_cold | Balance 1.10 and 2.56 degrees at those corners | 15 fF |
+| The kit's p-well to deep n-well diode on each follower source | pd bench at tt, 105 C, 1.98 V: no operating point | Not traced beyond the diverging follower sources | Diode left out |
