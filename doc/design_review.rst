@@ -356,3 +356,56 @@ and R25 to R29 from a review of the plan's changes that followed. No limit was e
      - The wake bench prints each decision's margin and the final tap skew in trim steps. A search
        ending more than one step from the null is a fault to explain. The step cap stays at 1/24.
      - The wake bench's decision margins at every corner; ``phase_error_calibrated``.
+
+Where each case stands
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the sign-off run in the ``.ci/run`` of commit 41b1754 (polyphase and
+selector extracted, other blocks schematic) and from the runs that the design notes name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Id
+     - Status
+   * - R24
+     - Open. The openloop bench prints the level table at every corner and sample and at the
+       crossings. With the LVT balun the output reads -17.29 dBm at ss_hot and -15.72 dBm at tt,
+       and the detector gain 2.71 mV/deg at ss_hot. At ss_hot the pair gates still sit 11.8 dB
+       below bp and bn, the selected tap 2.4 dB below the idle taps, the follower gate 3.1 dB below
+       the selected tap and rf_out 8.2 dB below the follower gate. The polyphase redrawn with each
+       amplifier beside its branch, the neutralized pairs, the scaled network and the selector and
+       output follower of the plan are not built. ``output_power`` and ``detector_gain`` stand in
+       ``signoff/pending``.
+   * - R25
+     - Built in part. vcm comes from a resistor to ground carrying the string's current and 50 uA
+       from a mirror, 0.20 to 0.28 V over the corners (balun bench). Because the string's current
+       goes as 1/(k' R), vcm rises with it, and at ss, 105 C, 1.62 V with res and cap low the
+       string's top leaves the feed less than 0.15 V (Bias, trim DAC and selector notes). Open in
+       ``signoff/pending`` under the crossings.
+   * - R26
+     - Built. The reference's devices are stacks of six l=0.5 units at about 50 uA a branch. The
+       product of dV, the shunt's conductance step and R2 holds within 1.08 over eight of the nine
+       corners and crossings, and within 1.33 with the ninth (ss, 105 C, 1.62 V, res and cap low,
+       where the string's top crowds the feed). The 3-sigma spread of dV is 4.9 % at tt and 6.0 % at
+       ss_cold. ``trim_authority`` reads 8.35 degrees at worst and ``trim_step`` 0.85 degrees, both
+       met, and the trim bench at that crossing reads 9.25 degrees where it read 7.0.
+   * - R27
+     - Open. The network is not scaled yet. Active power reads 34.2 mW at tt with the followers at
+       2 mA, within the 35 mW budget.
+   * - R28
+     - Built in part. The followers are LVT with their bodies tied to their sources, and the balun
+       bench (``make balun``) prints both headroom margins. At ss_hot bp and bn reach 265 to 272 mV,
+       above the 220 mV budget, but both margins are negative (about -0.1 V) and the second
+       harmonic reads 6 to 9 %, against 5 % (RF chain notes, LVT balun). The kit's p-well to deep
+       n-well diode is left out of the schematic, because with it the power-down bench found no
+       operating point.
+   * - R29
+     - Built. The wake bench prints each decision's margin and the final tap skew in trim steps.
+       Every search in the sign-off run whose decisions bracket the detector's null ended at most 1.2 codes below it (at ss_hot two samples decided every bit after the first one way, and ended 0.94 and 0.03 steps from zero skew). The one
+       that ended more than one step away (ff_cold, sample 2) did so because the comparator's
+       threshold (its offset) sat above a +0.53 mV margin, which the loop does not cancel. Margins
+       under 0.5 mV, within the comparator's noise estimate, fall on the first decision at ss_hot
+       and on the last two elsewhere. The step cap stays at 1/24. ``wake_search_offset`` in
+       ``signoff/pending`` records it.

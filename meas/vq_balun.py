@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+from vq_measure import MeasureError, print_figures, read_table
+
 SAMPLES_PER_CYCLE = 64
 WINDOW_S = 40e-9
 
@@ -22,28 +24,6 @@ COLUMNS = [
     "mirror_diode_id", "mirror_replica_id", "mirror_vcm_id",
     "coupling_p_i", "coupling_n_i",
 ]
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path, columns=COLUMNS):
-    """Columns of an ngspice wrdata file (time, value pairs), by the given names."""
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
-        raise MeasureError(f"{path}: expected {2 * len(columns)} columns, got {data.shape[1]}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: non-finite values or time running backwards")
-    table = {"time": data[:, 0]}
-    for index, name in enumerate(columns):
-        table[name] = data[:, 2 * index + 1]
-    return table
 
 
 def table_constant(table, name):
@@ -137,13 +117,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        figures = balun_figures(read_table(os.path.join(args.dir, "balun.dat")))
+        figures = balun_figures(read_table(os.path.join(args.dir, "balun.dat"), COLUMNS))
     except MeasureError as error:
         print(f"vq_balun: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -805,6 +805,12 @@ def bench_figures(bench, folder):
     return figures
 
 
+def print_figures(figures):
+    """One 'name = number' line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["wake", "openloop", "trim", "trim_steady", "detector", "threshold", "dac_step"])
@@ -816,9 +822,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"vq_measure: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

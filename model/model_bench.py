@@ -256,8 +256,7 @@ def main():
     except (BenchError, measure.MeasureError, vq_model.ModelError, comparator_noise.NoiseError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -137,7 +137,7 @@ def test_garbled_run_fails(tmp_path):
 def test_short_columns_fail(tmp_path):
     np.savetxt(tmp_path / "balun.dat", np.zeros((10, 6)))
     with pytest.raises(vb.MeasureError):
-        vb.read_table(str(tmp_path / "balun.dat"))
+        vb.read_table(str(tmp_path / "balun.dat"), vb.COLUMNS)
 
 
 def test_run_shorter_than_its_window_fails():

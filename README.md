@@ -17,43 +17,43 @@ vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, har
 
 ## Results
 
-Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/run` on this machine (commit 3536557), with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only, each transistor's fingers joined) and the other blocks as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
+Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/run` on this machine (commit 41b1754), with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only, each transistor's fingers joined) and the other blocks, the logic's cells included, as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Result, worst case | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Phase error after calibration, with mismatch | at most 5 deg | 1.37 deg | ss_cold, mismatch sample 2 | wake | met |
-| Phase error with the code held at 10000 (reported beside it) | | 4.54 deg | tt, mismatch sample 1 | openloop | stretch |
-| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 0.94 deg | tt, 2.48 GHz | wake | stretch, met |
-| Phase error at typical, with mismatch | at most 2 deg | 1.25 deg | tt, mismatch sample 2 | wake | stretch, met |
-| Amplitude imbalance | at most 1.5 dB | 0.82 dB | tt | wake | met |
-| Output power, smallest symbol | at least -15 dBm | -19.92 dBm (-17.56 at tt, -13.41 at ff_cold) | ss_hot | wake | open |
-| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.77 dB | ff_cold | s22 | met |
+| Phase error after calibration, with mismatch | at most 5 deg | 1.41 deg | ff_cold, mismatch sample 2 | wake | met |
+| Phase error with the code held at 10000 (reported beside it) | | 4.35 deg | tt, mismatch sample 3 | openloop | stretch |
+| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 0.93 deg | tt, 2.48 GHz | wake | stretch, met |
+| Phase error at typical, with mismatch | at most 2 deg | 1.29 deg | tt, mismatch sample 1 | wake | stretch, met |
+| Amplitude imbalance | at most 1.5 dB | 0.80 dB | tt | wake | met |
+| Output power, smallest symbol | at least -15 dBm | -17.29 dBm (-15.72 at tt, -12.73 at ff_cold) | ss_hot | wake | open |
+| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.62 dB | ff_cold | s22 | met |
 | Enable to done, output within 1 dB | at most 1.2 us | 1.001 us | ss_cold | wake | met |
-| Active power, typical | at most 36 mW | 32.4 mW | tt | wake | met |
+| Active power, typical | at most 36 mW | 34.2 mW | tt | wake | met |
 | Power-down current, 105 C, 1.98 V, the logic as the kit's cells | at most 5 uA | 4.60 uA (0.33 of it the logic's) | ff process | pd | met |
-| Trim authority, each way from 10000 | at least 8 deg | 8.92 deg | ss_hot, mismatch sample 1 | trim | met |
-| Largest trim step | at most 1 deg | 0.95 deg | ss_cold, mismatch sample 3 | trim | met |
-| Detector gain | at least 3 mV/deg | 1.94 mV/deg (2.21 at tt) | ss_hot | detector | open |
-| Detector null at the taps (project row) | at most 0.5 deg | 0.37 deg | ss_hot, mismatch sample 3 | detector | met |
+| Trim authority, each way from 10000 | at least 8 deg | 8.35 deg | ss_cold, mismatch sample 1 | trim | met |
+| Largest trim step | at most 1 deg | 0.85 deg | ss_cold, mismatch sample 2 | trim | met |
+| Detector gain | at least 3 mV/deg | 2.71 mV/deg (2.79 at tt) | ss_hot | detector | open |
+| Detector null at the taps (project row) | at most 0.5 deg | 0.32 deg | tt, mismatch sample 1 | detector | met |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.50 mV | tt | offset | met |
 | Calibrates and sends all four symbols | 1 | 1 at every corner and sample | | wake | met |
-| Reference start-up from en, with mismatch | at most 320 ns | 293 ns | ss_cold, mismatch sample 1 | startup | met |
-| Model against transistors, calibrated phase error | at most 1.5 deg | 0.13 deg | ss_hot | model | met |
+| Reference start-up from en, with mismatch | at most 320 ns | 205 ns | ss_cold, mismatch sample 1 | startup | met |
+| Model against transistors, calibrated phase error | at most 1.5 deg | 0.09 deg | ss_cold | model | met |
 | Logic bench failures | 0 | 0 | | cal_bench | met |
 | Unknown outputs after reset | 0 | 0 | | cal_reset | met |
 | Routing violations of the logic | 0 | 0 | | cal_flow | met |
 | Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
 | Area of vq_polyphase and of vq_selector | | 29313 and 24245 um2 | bounding boxes | lvs | printed |
 
-The balun is a terminated one (RF chain notes, Terminated balun): its common gate shares the input current with a 107 ohm termination and no longer cuts off under the carrier, and its common source shares the common gate's bias. Against the first balun's sign-off run on commit bd0c429, the opposite-symbol separations at rf_out fell from up to 3.8 to at most 1.4 deg off 180 (openloop bench, CI's samples), the calibrated phase error from 4.03 to 5.45 deg at worst to 1.37 deg, and the detector null from 0.92 to 0.37 deg, while the output power fell by 1.4 to 1.8 dB and the detector gain with the taps' level (both open in `signoff/pending`). The wake bench's step cap is 1/(24 fc), because with the terminated balun most wake runs at 1/(25 fc) stopped with a timestep too small at the clock edge after the search's last decision (integration notes). The wake bench's searches repeated between the sign-off runs of commits 081eed4 and 3536557 (code 22 and 0.66 deg at tt, mismatch sample 1, and 1.37 deg at ss_cold, mismatch sample 2, in both), but CI's deck for tt, mismatch sample 1, rerun alone on the same files after the first of them, ended its search on code 19 and read 2.47 deg, and eight scratch runs of the same decks at tt, ss_hot and ff_cold read 0.90 to 2.89 deg. The cause is not found, and the row is met in every run; it is listed in `signoff/pending`.
+The balun's followers are LVT devices with their bodies tied to their sources, at 2 mA each, their tails fed from nbias through an RC filter that keeps the carrier off the shared bias, and vcm comes from a resistor to ground (RF chain notes, LVT balun). Against the terminated balun's sign-off run on commit 3536557, the output power rose from -19.92 to -17.29 dBm at ss_hot and from -17.56 to -15.72 dBm at tt, the detector gain from 1.94 to 2.71 mV/deg at ss_hot, and the active power from 32.4 to 34.2 mW at tt, while the opposite-symbol separations at rf_out stay within 1.4 deg of 180 (openloop bench, CI's samples). The trim DAC's reference runs in strong inversion, so its step tracks the polyphase resistance (Bias, trim DAC and selector notes, Tracking reference): the trim authority at ss, 105 C, 1.62 V with res and cap low rose from 7.0 to 9.25 deg (trim bench, no mismatch), the largest step at every corner fell to 0.85 deg, and the start-up to 205 ns, while the smallest authority at the sign-off corners fell from 8.92 to 8.35 deg. The openloop bench prints the level table of the signal path (bp and bn with their second harmonic, the network outputs, the pair gates, idle and selected taps, follower gate and rf_out), and the wake bench each of the search's decisions with its margin and the final tap skew in trim steps. Output power and detector gain stay open in `signoff/pending` with the level table as their analysis.
 
-The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.92 deg at ss_hot, extracted.
+The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.45 deg at ss_cold, extracted.
 
-The calibration model (Calibration model notes) is fitted at each corner by the model bench to its own runs on transistors (a 32-code trim sweep, the detector's transfer and a `.noise` estimate of the comparator), predicts where the search ends, and is compared with one search on transistors from the settled operating point. In the same run it ended on the transistor search's code at every corner, 0.02 to 0.13 deg apart in calibrated skew, and its planted fault (a detector low-pass resistor drawn a decade long) failed `model_agreement` at tt and ff_cold. `make model-records` runs the model over 1000 mismatch seeds and 10,000 random symbols per corner (`doc/model/records.json`), `make noise` runs the noise deck alone at the four corners, and the datasheet collects the electrical figures of this run with the model's records and plots (`scripts/datasheet_plots.py`, `scripts/layout_png.py`). The pd bench simulates the synthesised logic as the kit's standard cells on a supply of its own (0.20 to 0.33 uA of the power-down current) and prints OpenSTA's leakage of the same netlist apart (0.57 uA at the kit's ff, 100 C, 1.95 V corner).
+The calibration model (Calibration model notes) is fitted at each corner by the model bench to its own runs on transistors (a 32-code trim sweep, the detector's transfer and a `.noise` estimate of the comparator), predicts where the search ends, and is compared with one search on transistors from the settled operating point. In the sign-off run of commit 41b1754 it ended on the transistor search's code at every corner, 0.03 to 0.09 deg apart in calibrated skew, and its planted fault (a detector low-pass resistor drawn a decade long) failed `model_agreement` at three corners (13.3 deg at tt). `make model-records` runs the model over 1000 mismatch seeds and 10,000 random symbols per corner (`doc/model/records.json`), `make noise` runs the noise deck alone at the four corners, and the datasheet collects the electrical figures of this run with the model's records and plots (`scripts/datasheet_plots.py`, `scripts/layout_png.py`). The pd bench simulates the synthesised logic as the kit's standard cells on a supply of its own (0.20 to 0.33 uA of the power-down current) and prints OpenSTA's leakage of the same netlist apart (0.57 uA at the kit's ff, 100 C, 1.95 V corner).
 
-Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
+Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, thirty runs outside CI, one of which misses the trim authority) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make balun` runs the balun under the carrier at the four corners and prints bp and bn, their second harmonic, balance and headroom margins (RF chain notes, LVT balun). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
 
-A wake run is 1.31 us of transient at a 17.1 ps step cap (1/(24 fc), ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). Joining each drawn transistor's fingers and the DAC reference's units brought the wake deck from 433 to 326 transistors, and the detector bench no longer runs the comparator's threshold, which no row reads. The `.ci/run` on commit bd0c429, in a clean clone with an empty HOME, took 4908 s of wall time (82 minutes) and 451 CPU minutes on this machine's 8 cores, against 5835 s and 619 CPU minutes, and 9060 s and 847 CPU minutes, for the circuit finger by finger in two earlier runs on other hosts of the same kind, and against the 40 minutes aimed at. Its wake runs took 14 to 16 minutes with eight sharing the cores, the bench's time-out being 60 minutes. Most of the wall time is wake runs, and the last 30 minutes leave most cores idle: the two band-edge wake runs start after every other bench, and the planted comparator fault reruns a wake run alone. The polyphase and selector configurations, four minutes after the models configuration in that run, now run beside it on two cores. The models configuration ended SIGNOFF FAIL in that run, on the calibrated phase error, which the terminated balun has since mended. The `.ci/run` on commit 081eed4, in a clean clone with an empty HOME, took 3136 s of wall time (52 minutes) and 298 CPU minutes on this machine, with one scratch wake run beside it for part of the time. The `.ci/run` on commit 3536557, which adds the model bench at four corners, its fault at four more and the logic's transistors in the pd bench, took 1820 s of wall time (30 minutes) and 179 CPU minutes in a clean clone with an empty HOME, with nothing else running: its wake runs took 3.7 to 5.5 minutes each with the cores shared, the model bench about 4.5 CPU minutes a corner and the pd bench about 5.4. The modulator configuration ended SIGNOFF OPEN (spec 19 of 21, both failures on the pending list; faults 3 of 3 caught, 457 s), and the polyphase (8.92 deg at ss_hot) and the selector (-14.4 dB at ff_cold) SIGNOFF PASS. The host's speed is not the same from session to session, so the wall times of earlier runs do not compare one to one.
+A wake run is 1.31 us of transient at a 17.1 ps step cap (1/(24 fc), ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). Joining each drawn transistor's fingers and the DAC reference's units brought the wake deck from 433 to 326 transistors (336 with the strong-inversion reference), and the detector bench no longer runs the comparator's threshold, which no row reads. The `.ci/run` on commit bd0c429, in a clean clone with an empty HOME, took 4908 s of wall time (82 minutes) and 451 CPU minutes on this machine's 8 cores, against 5835 s and 619 CPU minutes, and 9060 s and 847 CPU minutes, for the circuit finger by finger in two earlier runs on other hosts of the same kind, and against the 40 minutes aimed at. Its wake runs took 14 to 16 minutes with eight sharing the cores, the bench's time-out being 60 minutes. Most of the wall time is wake runs, and the last 30 minutes leave most cores idle: the two band-edge wake runs start after every other bench, and the planted comparator fault reruns a wake run alone. The polyphase and selector configurations, four minutes after the models configuration in that run, now run beside it on two cores. The models configuration ended SIGNOFF FAIL in that run, on the calibrated phase error, which the terminated balun has since mended. The `.ci/run` on commit 081eed4, in a clean clone with an empty HOME, took 3136 s of wall time (52 minutes) and 298 CPU minutes on this machine, with one scratch wake run beside it for part of the time. The `.ci/run` on commit 3536557, which adds the model bench at four corners, its fault at four more and the logic's transistors in the pd bench, took 1820 s of wall time (30 minutes) and 179 CPU minutes in a clean clone with an empty HOME, with nothing else running: its wake runs took 3.7 to 5.5 minutes each with the cores shared, the model bench about 4.5 CPU minutes a corner and the pd bench about 5.4. The modulator configuration ended SIGNOFF OPEN (spec 19 of 21, both failures on the pending list; faults 3 of 3 caught, 457 s), and the polyphase (8.92 deg at ss_hot) and the selector (-14.4 dB at ff_cold) SIGNOFF PASS. The `.ci/run` on commit 41b1754 took 1800 s of wall time and 171 CPU minutes in the same way (faults 3 of 3 caught, 486 s; modulator SIGNOFF OPEN with spec 19 of 21 and both failures on the pending list; polyphase and selector SIGNOFF PASS). The host's speed is not the same from session to session, so the wall times of earlier runs do not compare one to one.
 
 The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results are from the first circuit, in `doc/modes.md`. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
@@ -106,8 +106,8 @@ Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the
 | `layout/` | klayout.db scripts of the drawn blocks, `vq_polyphase.py` and `vq_selector.py`, and their shape library `vq_layout.py` |
 | `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
 | `tb/` | self-checking logic bench around a detector model, and the reset test |
-| `bench/` | ngspice benches of the sign-off rows, the model bench's trim and search decks (`model_trim.sp`, `model_search.sp`), `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim, DAC step and noise benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells, code steps and the trim and detector decks' shared circuits |
-| `meas/vq_measure.py` | phase, amplitude, power and ready time from the benches' transients |
+| `bench/` | ngspice benches of the sign-off rows, the model bench's trim and search decks (`model_trim.sp`, `model_search.sp`), the balun under the carrier (`balun.sp`, outside CI), `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim, DAC step and noise benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells, code steps and the trim and detector decks' shared circuits |
+| `meas/` | `vq_measure.py`: phase, amplitude, power, ready time, the level table and the search's decisions from the benches' transients; `vq_balun.py`: the balun bench's level, second harmonic, balance and headroom margins |
 | `scripts/` | the logic's stock OpenROAD flow, `gate_netlist_spice.py`, which writes the synthesised logic as the kit's standard cells for the pd bench, `sta_leakage.py`, which reads the logic's leakage from OpenSTA, the DAC netlist generator, `merge_fingers.py`, which joins the parallel fingers of Magic's extraction (`make extracted`, into `build/merged/`, the netlists that every configuration simulates), and the datasheet's plot scripts (`datasheet_plots.py`, `layout_png.py`) |
 | `flow/` | the flow's configuration and constraints |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -18,11 +18,11 @@ vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, har
 | Block | Function |
 |---|---|
 | vq_bias | 50 uA input mirror, opened in power-down, enable gating, bias currents, 0.4 V selector bias |
-| vq_balun | CG-CS balun with a 107 ohm termination sharing the input current, source-follower outputs |
+| vq_balun | CG-CS balun with a 107 ohm termination sharing the input current, LVT source followers with their bodies tied to their sources, vcm from a resistor to ground |
 | vq_polyphase | two-stage RC polyphase (poles near 2.0 and 3.0 GHz) with four trim shunts, four CS amplifiers as two source-coupled pairs |
 | vq_selector | 2-to-4 decoder with mute, four pass NMOS, AC-coupled source follower into 50 ohm |
 | vq_detector | two double-balanced passive mixers with swapped ports, two-pole RC low-pass, clocked StrongARM |
-| vq_dac | constant-gm reference, 32-unit res_high_po string, two switch trees |
+| vq_dac | constant-gm reference in strong inversion, 32-unit res_high_po string on a trim replica, two switch trees |
 | vq_cal | synchronisers, settling counter, 5-bit successive approximation, done and cal_error |
 
 ## Pins
@@ -65,59 +65,59 @@ The comparator evaluates while `clk` is high and the logic takes its latched dec
 
 ## Electrical characteristics
 
-Every figure below is from one sign-off run, `signoff run signoff/modulator.toml` in the `.ci/run` of commit 3536557 on a clean clone (`doc/datasheet/values.csv` is that run's table of figures), unless a row names another run. `vq_polyphase` and `vq_selector` were simulated from their extracted layouts (capacitance only), the other analog blocks and the logic's cells as schematics with junction areas, so signoff's own table calls these figures "on the schematic". The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). Rows marked with samples ran three fixed-seed mismatch samples at every corner. Min and max are over the corners and samples that the row runs; typ is the tt figure, or the range of the three tt samples.
+Every figure below is from one sign-off run, `signoff run signoff/modulator.toml` in the `.ci/run` of commit 41b1754 on a clean clone (`doc/datasheet/values.csv` is that run's table of figures), unless a row names another run. `vq_polyphase` and `vq_selector` were simulated from their extracted layouts (capacitance only), the other analog blocks and the logic's cells as schematics with junction areas, so signoff's own table calls these figures "on the schematic". The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). Rows marked with samples ran three fixed-seed mismatch samples at every corner. Min and max are over the corners and samples that the row runs; typ is the tt figure, or the range of the three tt samples.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Status |
 |---|---|---|---|---|---|---|
-| Phase error after calibration | 2.44 GHz, samples | 0.32 | 0.66 to 1.25 | 1.37 (ss_cold, sample 2) | at most 5 deg | met |
-| Phase error with the code held at 10000 | 2.44 GHz, samples, reported beside the calibrated row | 0.94 | 4.29 to 4.54 | 4.54 (tt, sample 1) | | printed |
-| Phase error after calibration at the band edges | 2.40 and 2.48 GHz, tt | 0.92 | | 0.94 | at most 3 deg (stretch) | met |
-| Phase error after calibration at typical | 2.44 GHz, tt, samples | 0.66 | | 1.25 | at most 2 deg (stretch) | met |
-| Amplitude imbalance across the four symbols | | 0.34 dB | 0.82 dB | 0.82 dB (tt) | at most 1.5 dB | met |
-| Output power into 50 ohm, smallest symbol | | -19.92 dBm (ss_hot) | -17.56 dBm | -13.41 dBm | at least -15 dBm | not met |
-| S22 at 2.44 GHz, worst symbol | whole circuit | -18.82 dB | -18.27 dB | -14.77 dB (ff_cold) | at most -10 dB | met |
+| Phase error after calibration | 2.44 GHz, samples | 0.21 | 1.10 to 1.29 | 1.41 (ff_cold, sample 2) | at most 5 deg | met |
+| Phase error with the code held at 10000 | 2.44 GHz, samples, reported beside the calibrated row | 0.39 | 4.20 to 4.35 | 4.35 (tt, sample 3) | | printed |
+| Phase error after calibration at the band edges | 2.40 and 2.48 GHz, tt | 0.89 | | 0.93 | at most 3 deg (stretch) | met |
+| Phase error after calibration at typical | 2.44 GHz, tt, samples | 1.10 | | 1.29 | at most 2 deg (stretch) | met |
+| Amplitude imbalance across the four symbols | | 0.19 dB | 0.80 dB | 0.80 dB (tt) | at most 1.5 dB | met |
+| Output power into 50 ohm, smallest symbol | | -17.29 dBm (ss_hot) | -15.72 dBm | -12.73 dBm | at least -15 dBm | not met |
+| S22 at 2.44 GHz, worst symbol | whole circuit | -19.11 dB | -18.61 dB | -14.62 dB (ff_cold) | at most -10 dB | met |
 | S22 of the selector alone | extracted, `signoff/selector.toml` in the same `.ci/run` | -18.68 dB | -18.22 dB | -14.40 dB (ff_cold) | at most -10 dB | met |
 | Enable to done, output within 1 dB of final | search in the loop | 0.994 us | 0.996 us | 1.001 us (ss_cold) | at most 1.2 us | met |
-| Active power | tt, 1.8 V, 27 C | | 32.4 mW | | at most 36 mW | met |
+| Active power | tt, 1.8 V, 27 C | | 34.2 mW | | at most 36 mW | met |
 | Power-down current | 105 C, 1.98 V, tt, ss and ff process, logic on transistors | 2.94 uA | 2.97 uA | 4.60 uA (ff) | at most 5 uA | met |
 | Logic's share of the power-down current | same runs, its own supply | 0.20 uA | 0.24 uA | 0.33 uA (ff) | | printed |
 | Logic leakage, OpenSTA report_power | ff_100C_1v95 Liberty, the kit's corner nearest 105 C and 1.98 V | | 0.57 uA | | | printed |
-| Trim authority, each way from code 10000 | samples | 8.92 deg (ss_hot, sample 1) | 10.39 to 10.60 deg | 11.56 deg | at least 8 deg | met |
-| Trim authority of the polyphase alone | extracted, `signoff/polyphase.toml` in the same `.ci/run` | 8.92 deg (ss_hot) | 10.45 deg | 11.34 deg | at least 8 deg | met |
-| Largest trim step | samples | 0.73 deg | 0.74 to 0.76 deg | 0.95 deg (ss_cold, sample 3) | at most 1 deg | met |
-| Detector gain at the comparator input | | 1.94 mV/deg (ss_hot) | 2.21 mV/deg | 2.97 mV/deg | at least 3 mV/deg | not met |
-| Detector null at the taps (project row) | samples | 0.01 deg | 0.10 to 0.21 deg | 0.37 deg (ss_hot, sample 3) | at most 0.5 deg | met |
+| Trim authority, each way from code 10000 | samples | 8.35 deg (ss_cold, sample 1) | 9.87 to 9.95 deg | 10.73 deg | at least 8 deg | met |
+| Trim authority of the polyphase alone | extracted, `signoff/polyphase.toml` in the same `.ci/run` | 8.45 deg (ss_cold) | 9.98 deg | 10.75 deg | at least 8 deg | met |
+| Largest trim step | samples | 0.73 deg | 0.80 to 0.83 deg | 0.85 deg (ss_cold, sample 2) | at most 1 deg | met |
+| Detector gain at the comparator input | | 2.71 mV/deg (ss_hot) | 2.79 mV/deg | 3.67 mV/deg | at least 3 mV/deg | not met |
+| Detector null at the taps (project row) | samples | 0.00 deg | 0.01 to 0.32 deg | 0.32 deg (tt, sample 1) | at most 0.5 deg | met |
 | Comparator offset, sigma | 30 samples, tt | | 1.50 mV | | at most 2 mV | met |
 | Comparator input noise, rms (estimate) | `.noise`, model bench | 0.18 mV (ss_cold) | 0.24 mV | 0.26 mV (ss_hot) | | printed |
-| Reference start-up from `en` | samples | 203 ns | 211 to 230 ns | 293 ns (ss_cold, sample 1) | at most 320 ns | met |
+| Reference start-up from `en` | samples | 143 ns | 153 to 158 ns | 205 ns (ss_cold, sample 1) | at most 320 ns | met |
 | Calibrates and sends all four symbols | every corner, and tt alone | 1 | 1 | 1 | 1 | met |
-| Model against transistors, calibrated phase error | model bench | 0.02 deg | 0.05 deg | 0.13 deg (ss_hot) | at most 1.5 deg | met |
+| Model against transistors, calibrated phase error | model bench | 0.03 deg | 0.03 deg | 0.09 deg (ss_cold) | at most 1.5 deg | met |
 | Logic bench failures, unknown outputs after reset, routing violations | RTL and the stock OpenROAD flow | | 0, 0, 0 | | 0 | met |
 | Setup or hold slack, 5 % derate | slow and fast Liberty corners | 0.091 ns (fast) | | 0.239 ns (slow) | at least 0 ns | met |
 
-Output power and detector gain miss at every corner but ff_cold, where the output reaches -13.4 dBm. Both follow the level that reaches the taps (about 145 mV at ss_hot against the 243 mV that 3 mV/deg needs), and both stand open in `signoff/pending` with their recorded attempts. The calibrated phase error is read at rf_out over the four symbols, so it includes the opposite-symbol separations (within 1.4 degrees of 180 in the openloop bench), which the trim cannot correct. Active power is 32.4 mW at tt. At ss, -40 C and 1.98 V it reached 36.2 mW in the crossing runs of the first balun, above the specification's 36 mW, which it states at tt only.
+Output power misses at ss_hot and tt and detector gain at ss_hot and tt. Both follow the level that reaches the taps (205 to 211 mV at ss_hot against the 243 mV that 3 mV/deg needs), and both stand open in `signoff/pending` with their recorded attempts. The openloop bench's level table at ss_hot over the samples reads bp and bn 264 to 274 mV, pair gates 68 to 70 mV, idle taps 205 to 211 mV, selected tap 157 to 162 mV, follower gate 109 to 113 mV and rf_out 42 to 44 mV. The calibrated phase error is read at rf_out over the four symbols, so it includes the opposite-symbol separations (within 1.4 degrees of 180 in the openloop bench), which the trim cannot correct.
 
 At 105 C, 1.98 V the analog core draws 4.27 uA at ff and the logic 0.33 uA. The logic's share is its reset state with the clock running into the gate cell, so it includes the gate cell's own clock current. OpenSTA's figure is an average over states at 100 C and 1.95 V and reads higher than the simulated reset state.
 
 ## Calibration model
 
-The calibration is also described by a Python model (`model/vq_model.py`, described in the Calibration model notes). It solves the two polyphase stages as nodal equations with the four trim shunts' triode conductance against their gate voltages, the string DAC's taps, the detector's gain and null, and the comparator's threshold and input noise, and runs the 5-bit search as the logic does. Its parameters are fitted at each corner to the model bench's own runs on transistors (a 32-code trim sweep, the detector's transfer at codes 12 and 20, and a `.noise` estimate of the comparator). The comparator noise is an estimate, because ngspice has no periodic noise analysis.
+The calibration is also described by a Python model (`model/vq_model.py`, described in the Calibration model notes). It solves the two polyphase stages as nodal equations with the four trim shunts' triode conductance against their gate voltages, the string DAC's taps, the detector's gain and null, and the comparator's threshold and input noise, and runs the 5-bit search as the logic does. Its parameters are fitted at each corner to the model bench's own runs on transistors (a 32-code trim sweep, the detector's transfer at codes 12 and 20, and a `.noise` estimate of the comparator). The comparator noise is an estimate, because ngspice has no periodic noise analysis. The model bench of the sign-off run read:
 
 | Corner | Fit residual, rms | Code, model and transistor search | Calibrated skew at the taps, model and transistors | Agreement |
 |---|---|---|---|---|
-| tt | 0.036 deg | 21, 21 | 0.26, 0.31 deg | 0.05 deg |
-| ss_hot | 0.096 deg | 17, 17 | 0.31, 0.44 deg | 0.13 deg |
-| ss_cold | 0.014 deg | 18, 18 | 0.63, 0.65 deg | 0.02 deg |
-| ff_cold | 0.018 deg | 17, 17 | 0.27, 0.24 deg | 0.03 deg |
+| tt | 0.014 deg | 21, 21 | 0.06, 0.08 deg | 0.03 deg |
+| ss_hot | 0.066 deg | 15, 15 | 0.37, 0.42 deg | 0.06 deg |
+| ss_cold | 0.020 deg | 16, 16 | 0.15, 0.24 deg | 0.09 deg |
+| ff_cold | 0.010 deg | 18, 18 | 0.08, 0.05 deg | 0.03 deg |
 
-The wake bench's searches without mismatch in the same run ended on the same four codes. The records of `make model-records` (1000 mismatch seeds and 10,000 random symbols per corner, model figures at the taps, `doc/model/records.json`):
+The wake bench's searches without mismatch in the same run ended on the same four codes. The records of `make model-records` on the same commit (1000 mismatch seeds and 10,000 random symbols per corner, model figures at the taps, `doc/model/records.json`):
 
 | Corner | Phase error over the seeds, p50 / p99 / worst | Within one step of the best code | Out of range | EVM rms, nominal / p99 |
 |---|---|---|---|---|
-| tt | 0.62 / 2.11 / 2.71 deg | 85.1 % | 0 | 4.41 / 5.96 % |
-| ss_hot | 0.72 / 2.35 / 3.07 deg | 67.5 % | 0 | 2.04 / 4.11 % |
-| ss_cold | 0.69 / 2.14 / 2.48 deg | 87.8 % | 0 | 2.99 / 4.53 % |
-| ff_cold | 0.60 / 2.00 / 2.22 deg | 93.9 % | 0 | 1.82 / 3.19 % |
+| tt | 0.63 / 1.76 / 2.40 deg | 90.7 % | 0 | 4.43 / 5.86 % |
+| ss_hot | 0.62 / 1.97 / 2.34 deg | 81.5 % | 0 | 0.73 / 2.21 % |
+| ss_cold | 0.52 / 1.74 / 1.96 deg | 93.6 % | 0 | 1.30 / 2.72 % |
+| ff_cold | 0.60 / 1.84 / 2.07 deg | 95.9 % | 0 | 2.40 / 3.23 % |
 
 The model's phase error is taken at the taps and leaves out the opposite-symbol separations at rf_out, settling, and the selector's loading. Its EVM holds the taps' static phase and amplitude errors after calibration only.
 
@@ -128,7 +128,7 @@ The model's phase error is taken at the taps and leaves out the opposite-symbol 
 | vq_polyphase with its amplifiers | 142 x 206 um | 29313 um2 |
 | vq_selector with the driver | 242 x 100 um | 24245 um2 |
 
-The areas are the drawn blocks' bounding boxes from `make layout` (sign-off run of commit 3536557). The balun, the detector, the DAC, the bias and the logic are not drawn.
+The areas are the drawn blocks' bounding boxes from `make layout` (sign-off run of commit 41b1754). The balun, the detector, the DAC, the bias and the logic are not drawn.
 
 ## Plots
 

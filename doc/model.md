@@ -70,7 +70,7 @@ A copy of the trim bench that also writes vtrim_i and vtrim_q was run at each co
 | ss_cold | 0.985 V, 9.5 mV | 2.59 mS/V, 0.948 V | 0.82 deg, -0.27 dB | 0.014 (0.026) deg | 11.31 / 11.32 deg | 0.92 / 0.91 deg | 0.05 dB |
 | ff_cold | 1.436 V, 10.4 mV | 2.97 mS/V, 1.401 V | 5.18 deg, -0.20 dB | 0.018 (0.042) deg | 11.11 / 11.07 deg | 0.89 / 0.91 deg | 0.11 dB |
 
-The model follows the sweep within 0.1 degree rms at every corner, and its authority and largest step within 0.16 degree. The largest departure is at ss_hot, where the transistor curve bows by 0.2 degree at the ends of the range against the model's straight conductance law. There Von sits 135 mV below the bottom tap, so every shunt stays well above threshold, and the bow comes from what the square law leaves out (mobility degradation and the shunt's drain-source swing under the carrier). The chain's own skew differs by corner (0 to 5.2 degrees) because it carries whatever the ideal network's element values miss at that corner, the balun's imbalance and the amplifiers' phase among them.
+The model follows the sweep within 0.1 degree rms at every corner, and its authority and largest step within 0.16 degree. With the LVT balun and the strong-inversion reference (commit 41b1754) the model bench's fits read 0.010 to 0.066 degree rms (Model bench, below). The largest departure is at ss_hot, where the transistor curve bows by 0.2 degree at the ends of the range against the model's straight conductance law. There Von sits 135 mV below the bottom tap, so every shunt stays well above threshold, and the bow comes from what the square law leaves out (mobility degradation and the shunt's drain-source swing under the carrier). The chain's own skew differs by corner (0 to 5.2 degrees) because it carries whatever the ideal network's element values miss at that corner, the balun's imbalance and the amplifiers' phase among them.
 
 ## Model bench
 
@@ -87,20 +87,20 @@ The search deck starts from the settled operating point at code 10000 with the c
 
 The model is fitted to the first three runs with the kit's resistor and capacitor corner and the temperature of the run, searches without noise and with the comparator's threshold at zero, and gives the skew at its final code. The calibrated phase error of both is the magnitude of the I/Q skew at the taps, and `agreement_deg` is the difference of the two magnitudes. The bench prints both codes and both figures beside it, and writes everything it read and fitted to `model_fit.json` in its run folder, which `model/records.py` reads. A simulation that fails, a missing output file or a search record whose final code does not follow its last decision makes the bench exit non-zero.
 
-`make model-records` ran the model bench at the four corners without mismatch (polyphase and selector extracted, other blocks schematic), 17.6 CPU minutes for the four:
+The sign-off run in the `.ci/run` of commit 41b1754 read, at the four corners without mismatch (polyphase and selector extracted, other blocks schematic, about 4.5 CPU minutes a corner):
 
-| Corner | Code, model / transistors | Calibrated skew, model / transistors | Agreement | Detector gain, null | Comparator noise (estimate) |
-|---|---|---|---|---|---|
-| tt | 21 / 21 | 0.26 / 0.31 deg | 0.05 deg | 2.21 mV/deg, -0.14 deg | 0.24 mV |
-| ss_hot | 17 / 17 | 0.31 / 0.44 deg | 0.13 deg | 1.94 mV/deg, +0.09 deg | 0.26 mV |
-| ss_cold | 18 / 18 | 0.63 / 0.65 deg | 0.02 deg | 2.68 mV/deg, -0.03 deg | 0.18 mV |
-| ff_cold | 17 / 17 | 0.27 / 0.24 deg | 0.03 deg | 2.97 mV/deg, -0.08 deg | 0.22 mV |
+| Corner | Code, model / transistors | Calibrated skew, model / transistors | Agreement | Fit rms | Detector gain, null | Comparator noise (estimate) |
+|---|---|---|---|---|---|---|
+| tt | 21 / 21 | 0.06 / 0.08 deg | 0.03 deg | 0.014 deg | 2.79 mV/deg, -0.21 deg | 0.24 mV |
+| ss_hot | 15 / 15 | 0.37 / 0.42 deg | 0.06 deg | 0.066 deg | 2.71 mV/deg, +0.06 deg | 0.26 mV |
+| ss_cold | 16 / 16 | 0.15 / 0.24 deg | 0.09 deg | 0.020 deg | 3.67 mV/deg, -0.04 deg | 0.18 mV |
+| ff_cold | 18 / 18 | 0.08 / 0.05 deg | 0.03 deg | 0.010 deg | 3.30 mV/deg, -0.06 deg | 0.22 mV |
 
-The sign-off run in the `.ci/run` of commit 3536557 read the same figures to the printed digit (`model_agreement` 0.022 to 0.127 degrees, worst at ss_hot). The search on transistors ends on the model's code at every corner, and so did the wake bench's searches without mismatch in the same run. The figures differ by the fit's residual at that code and by the skew that the final code settles to within 20 ns.
+The search on transistors ends on the model's code at every corner, and so did the wake bench's searches without mismatch in the same run. The figures differ by the fit's residual at that code and by the skew that the final code settles to within 20 ns. The sign-off run of commit 3536557, before the LVT balun and the strong-inversion reference, read 0.02 to 0.13 degrees with the same agreement of codes.
 
 ### Planted fault
 
-`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. In a scratch run of the model bench at tt on a copy of the tree with the patch applied, the detector's transfer with the comparator clock stopped moved little (gain 2.15 against 2.21 mV/deg, null -1.29 against -0.14 degrees), so the model predicted code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sat about 50 mV low at every decision, and the search on transistors ran to code 0 and 14.6 degrees of skew. In the sign-off run of commit 3536557 the fault entry read an agreement of 13.49 degrees at tt and 12.62 at ff_cold, where the search on transistors ran to code 0, and 0.47 at ss_hot and 1.28 at ss_cold, where it ended at code 16 against the model's 20, so `model_agreement` failed at two corners and the fault was caught.
+`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. In a scratch run of the model bench at tt on a copy of the tree of commit 3536557 with the patch applied, the detector's transfer with the comparator clock stopped moved little (gain 2.15 against 2.21 mV/deg, null -1.29 against -0.14 degrees), so the model predicted code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sat about 50 mV low at every decision, and the search on transistors ran to code 0 and 14.6 degrees of skew. In the sign-off run of commit 41b1754 the fault entry read an agreement of 13.30 degrees at tt and 12.99 at ff_cold, where the search on transistors ran to code 0, and 1.88 at ss_hot and 1.37 at ss_cold, where it ended at code 16 against the model's 19, so `model_agreement` failed at three corners and the fault was caught.
 
 ## Records
 
@@ -122,25 +122,25 @@ Each seed reports the calibrated skew and phase error at its final code, the amp
 
 ### Results
 
-The records in `doc/model/records.json` come from `make model-records` (the model bench's runs of the previous section, comparator noise from its `.noise` estimate, 0.18 to 0.26 mV rms). They are model figures at the taps, for the nominal fit of each corner and over its 1000 seeds; `model/records.py` took 17 s of one core.
+The records in `doc/model/records.json` come from `make model-records` on commit 41b1754 (the model bench's runs at the four corners, comparator noise from its `.noise` estimate, 0.18 to 0.26 mV rms). They are model figures at the taps, for the nominal fit of each corner and over its 1000 seeds; `model/records.py` took about 17 s of one core.
 
 | Corner | Nominal code (least skew) | Phase error, nominal | Phase error over 1000 seeds, p50 / p99 / worst | Within one step | Ended at 0 or 31 | Amplitude imbalance, nominal / worst seed | EVM rms, nominal / p99 / worst seed |
 |---|---|---|---|---|---|---|---|
-| tt | 21 (21) | 0.26 deg | 0.62 / 2.11 / 2.71 deg | 85.1 % | 0 | 0.77 / 1.12 dB | 4.41 / 5.96 / 6.64 % |
-| ss_hot | 17 (18) | 0.31 deg | 0.72 / 2.35 / 3.07 deg | 67.5 % | 0 | 0.35 / 0.80 dB | 2.04 / 4.11 / 4.91 % |
-| ss_cold | 18 (19) | 0.63 deg | 0.69 / 2.14 / 2.48 deg | 87.8 % | 0 | 0.51 / 0.92 dB | 2.99 / 4.53 / 5.43 % |
-| ff_cold | 17 (17) | 0.27 deg | 0.60 / 2.00 / 2.22 deg | 93.9 % | 0 | 0.31 / 0.57 dB | 1.82 / 3.19 / 3.54 % |
+| tt | 21 (21) | 0.06 deg | 0.63 / 1.76 / 2.40 deg | 90.7 % | 0 | 0.77 / 1.12 dB | 4.43 / 5.86 / 6.66 % |
+| ss_hot | 15 (16) | 0.37 deg | 0.62 / 1.97 / 2.34 deg | 81.5 % | 0 | 0.11 / 0.48 dB | 0.73 / 2.21 / 3.01 % |
+| ss_cold | 16 (16) | 0.15 deg | 0.52 / 1.74 / 1.96 deg | 93.6 % | 0 | 0.22 / 0.50 dB | 1.30 / 2.72 / 2.99 % |
+| ff_cold | 18 (18) | 0.08 deg | 0.60 / 1.84 / 2.07 deg | 95.9 % | 0 | 0.42 / 0.68 dB | 2.40 / 3.23 / 4.16 % |
 
-No fit failed and no seed ran away. The share within one step is lowest at ss_hot, where the comparator offset of 1.50 mV spans 0.77 degree at the detector's 1.94 mV/deg, more than one step. The EVM follows the amplitude imbalance more than the phase error: at tt the search pulls the code five steps from mid-scale, and the trim's side effect on the amplitudes (about 0.1 dB a code, which the sweep confirms) leaves 0.77 dB at the calibrated code.
+No fit failed and no seed ran away. The share within one step is lowest at ss_hot, where the comparator offset of 1.50 mV spans 0.55 degree at the detector's 2.71 mV/deg. The EVM follows the amplitude imbalance more than the phase error: at tt the search pulls the code five steps from mid-scale, and the trim's side effect on the amplitudes (about 0.1 dB a code, which the sweep confirms) leaves 0.77 dB at the calibrated code. The same records on commit 3536557, before the LVT balun and the strong-inversion reference, read 2.00 to 2.35 degrees at p99 and 67.5 to 93.9 % within one step.
 
 | Corner | Phase error, code held, 2.40 / 2.44 / 2.48 GHz |
 |---|---|
-| tt | 0.11 / 0.26 / 0.38 deg |
-| ss_hot | 0.43 / 0.31 / 0.19 deg |
-| ss_cold | 0.67 / 0.63 / 0.58 deg |
-| ff_cold | 0.12 / 0.27 / 0.65 deg |
+| tt | 0.16 / 0.06 / 0.03 deg |
+| ss_hot | 0.54 / 0.37 / 0.18 deg |
+| ss_cold | 0.30 / 0.15 / 0.02 deg |
+| ff_cold | 0.28 / 0.08 / 0.42 deg |
 
-A search at each frequency ends on the same code except at ff_cold and 2.40 GHz, where it ends one code lower.
+A search at each frequency ends on the same code except at ff_cold from 2.40 to 2.42 GHz, where it ends one code lower.
 
 ## Not modelled
 
