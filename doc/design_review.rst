@@ -50,7 +50,7 @@ not built yet, the finding stands in ``signoff/pending``.
        glitch and the calibration restarts. The core stays on while ``en`` or ``active`` is high.
        When ``active`` falls the code returns to 10000 and the counter and ``done`` clear.
      - Logic bench (``logic_bench``) with a 30 ns glitch between clock edges mid-search. On
-       transistors (``make modes``, Mode changes on transistors) the search after the glitch ends at code 16,
+       transistors (``make modes``, Mode changes on transistors) the search after the glitch ends at code 21,
        the code of the undisturbed search.
    * - R5
      - Wake-up on an edge of ``en`` missed ``en`` rising before ``pd`` fell, and a second enable
@@ -66,7 +66,7 @@ not built yet, the finding stands in ``signoff/pending``.
      - A search that ends at code 0 or 31 raises ``cal_error`` and keeps the output muted. The
        carrier must be present before the search starts.
      - Logic bench with the comparator stuck at either level. On transistors (``make modes``,
-       Mode changes on transistors) the search without a carrier ends at code 10 with ``cal_error`` low, because
+       Mode changes on transistors) the search without a carrier ends mid-scale (code 21) with ``cal_error`` low, because
        the comparator follows its own kickback instead of its offset. That miss stands in
        ``signoff/pending``.
    * - R7
@@ -245,24 +245,25 @@ runs.
        harmonic, it reads at most 0.37 degrees at every corner over CI's samples (detector bench),
        so ``detector_null`` is met.
    * - R12
-     - Improved, open against its budget. With the terminated balun the separations at rf_out stay
-       within 0.7 degrees of 180, except 90/270 at tt and ss_cold (up to 1.4 degrees), and the
-       common mode at rf_out within 1.34 %, against 0.5 degrees and 0.4 % (openloop bench, CI's
-       samples). Runs with a balanced sine in place of the balun and a filtered nbias showed that
-       the rest of the chain keeps the separations near zero (RF chain notes).
+     - Improved, open against its budget. With the LVT balun and its filtered tail bias the
+       separations at rf_out stay within 0.83 degree of 180, except 90/270 at tt and ss_cold (up to
+       1.39 degrees), and the common mode at rf_out within 1.51 %, against 0.5 degrees and 0.4 %
+       (openloop bench, CI's samples, sign-off run of commit 41b1754). At ss, 105 C, 1.62 V with
+       res and cap low the 90/270 separation reaches 1.85 degrees (crossing runs, Integration
+       notes). Runs with a balanced sine in place of the balun and a filtered nbias showed that the
+       rest of the chain keeps the separations near zero (RF chain notes).
    * - R13
      - Built. A 107 ohm termination shares the input current, so the common gate needs 10 mS at
-       2.2 mA and neither side cuts off; the common source shares its gate bias and source
-       resistor. Under the carrier bp and bn are within 0.6 dB and 1.9 degrees over the corners and
-       CI's samples (openloop bench), against 0.3 dB and 1 degree, open at ss_hot, ss_cold
-       (amplitude) and ff_cold (phase). The output power fell by 1.4 to 1.8 dB. An earlier
-       terminated balun, with the common source fed half the input, clipped at 1.62 V.
+       2.2 mA and neither side cuts off; the common source shares its gate bias and source resistor.
+       With the LVT followers (R28) bp and bn are within 0.54 dB and 2.6 degrees under the carrier
+       over the corners and CI's samples (openloop bench, sign-off run of commit 41b1754), against
+       0.3 dB and 1 degree, open at tt (amplitude) and ff_cold and ss_hot (phase).
    * - R14, R15, R18
-     - Built. ``trim_authority`` and ``trim_step`` are met at every corner with the samples. The
-       3-sigma spread of dV is 5.1 % at tt and 8.2 % at ss_cold, just over its 8 % budget (a second
-       scratch deck read 6.1 % and 9.8 %). The crossing runs found that dV does not follow the polyphase resistance, because the reference
-       runs in weak inversion: the authority falls to 7.0 degrees at ss, 105 C, 1.62 V with res and
-       cap low. Open in ``signoff/pending``.
+     - Built. ``trim_authority`` and ``trim_step`` are met at every corner with the samples
+       (8.35 degrees and 0.85 degree at worst in the sign-off run of commit 41b1754). The weak-inversion
+       reference let the authority fall to 7.0 degrees at ss, 105 C, 1.62 V with res and cap low;
+       with the strong-inversion reference (R26) it reads 9.23 to 9.27 degrees there over CI's
+       samples, and the 3-sigma spread of dV is 4.9 % at tt and 6.0 % at ss_cold.
    * - R16
      - Built. ``selector_s22`` passes on the extracted selector.
    * - R17
@@ -282,9 +283,9 @@ runs.
        of the trim roads' wiring) reads a tree time constant of 1.0 and 1.1 ns on the two outputs,
        and the outputs settle within 1 % about 6 ns after the code edge.
    * - R22
-     - The terminated balun draws about 7.0 mA at tt, within its 8.8 mA. The active power row
-       reads 32.4 mW at tt in the sign-off run on commit 081eed4 (31.4 to 33.6 mW over CI's
-       samples in the openloop bench): within the specification's 36 mW, over the plan's 32 mW.
+     - The LVT balun draws about 8.6 mA at tt (balun bench), within its 8.8 mA. The active power
+       row reads 34.2 mW at tt in the sign-off run of commit 41b1754, within the specification's
+       36 mW and the plan's 35 mW.
    * - R23
      - The loop error table in the integration notes sums the terms per corner.
 

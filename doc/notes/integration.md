@@ -60,18 +60,19 @@ The two agree within 0.2 degrees on every figure. The stepping bench reads the l
 
 ## Crossings
 
-`make crossings` ran the shortest bench of each block once, without mismatch, at the crossings of the specification's ranges that the sign-off corners leave out (`bench/crossings.toml`, polyphase and selector extracted, the other blocks as schematics). All thirty runs finished. Figures at or past a limit of the specification are marked with an asterisk.
+`make crossings` ran the shortest bench of each block once, without mismatch, at the crossings of the specification's ranges that the sign-off corners leave out (`bench/crossings.toml`, polyphase and selector extracted, the other blocks as schematics), on commit 7455b90 with the LVT balun and the strong-inversion trim reference. All 36 runs finished, in 14 minutes of wall time and 25 CPU minutes beside other runs. Figures at or past a limit of the specification are marked with an asterisk.
 
-| Crossing | Output, dBm (openloop) | Separations 0/180 and 90/270 at rf_out, deg | Common mode at rf_out, % | Smallest idle tap, mV | Active power, mW | Trim authority and largest step, deg (trim) | Detector gain, mV/deg, and null, deg (detector) | Comparator offset without mismatch, mV (offset) | S22, dB (s22) | Start-up, ns (startup) |
+| Crossing | Output, dBm (openloop) | Separations 0/180 and 90/270 at rf_out, deg | Common mode at rf_out, % | Smallest idle tap, mV | Active power, mW | Trim authority and largest step, deg (trim) | Detector gain, mV/deg, null and threshold in the loop, deg (threshold) | Comparator offset without mismatch, mV (offset) | S22, dB (s22) | Start-up, ns (startup) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.98 V | -13.5 | 1.85, 1.55 | 3.5 | 243 | 36.2 | 11.5, 0.86 | 3.34, -0.50 | 0.04 | -18.1 | 241 |
-| ff, 105 C, 1.62 V | -18.2 * | 4.69, 3.76 | 6.2 | 168 | 26.2 | 8.55, 0.63 | 2.30 *, -0.23 | 0.06 | -16.8 | 201 |
-| ss, 105 C, 1.98 V | -16.4 * | 2.02, 2.18 | 3.6 | 203 | 34.8 | 8.54, 0.62 | 2.72 *, -0.15 | 0.11 | -16.1 | 196 |
-| ss, 105 C, 1.62 V, res and cap low | -19.8 * | 4.60, 2.77 | 5.5 | 146 | 26.6 | 7.00 *, 0.56 | 1.92 *, -0.23 | 0.06 | -15.5 | 199 |
-| ff, -40 C, 1.98 V, res and cap high | -10.3 | 1.14, 1.29 | 3.0 | 324 | 35.6 | 12.03, 0.95 | 4.57, -0.06 | 0.04 | -17.3 | 254 |
+| ss, -40 C, 1.98 V | -13.3 | -0.53, 1.23 | 1.2 | 253 | 39.5 | 9.86, 0.90 | 3.45, -0.13, 0.02 | 0.04 | -18.6 | 170 |
+| ff, 105 C, 1.62 V | -18.9 * | -0.71, 0.28 | 0.5 | 158 | 28.7 | 9.76, 0.76 | 1.99 *, -0.15, -0.06 | 0.06 | -17.2 | 134 |
+| ff, 105 C, 1.62 V, res and cap low | -20.6 * | -0.62, 0.51 | 0.6 | 126 | 29.3 | 9.98, 0.76 | 1.52 *, -0.07, 0.06 | 0.03 | -17.0 | 164 |
+| ss, 105 C, 1.98 V | -16.9 * | -0.48, 1.12 | 1.1 | 197 | 38.7 | 9.90, 0.81 | 2.52 *, -0.17, 0.08 | 0.11 | -16.6 | 139 |
+| ss, 105 C, 1.62 V, res and cap low | -20.4 * | 0.24, 1.51 | 1.6 | 138 | 29.1 | 9.25, 0.77 | 1.70 *, -0.08, 0.21 | 0.06 | -15.9 | 192 |
+| ff, -40 C, 1.98 V, res and cap high | -9.9 | -0.74, 0.49 | 0.7 | 341 | 39.3 | 8.73, 0.72 | 4.85, 0.12, 0.01 | 0.04 | -17.4 | 185 |
 
-The output power is read by the openloop bench at code 10000, not after a search. Every block kept working at every crossing: the reference started, the comparator decided in the offset bench and in the detector bench's threshold run, and every bench's figures were readable. The detector bench held its threshold run then. Since the threshold run became a bench of its own, `make crossings` runs that bench (the two gain runs and the threshold run) in place of the detector bench, so the crossings keep the comparator in the loop.
+The output power is read by the openloop bench at code 10000, not after a search. Every block kept working at every crossing: the reference started, the comparator decided in the offset bench and in the threshold bench's clocked run, and every bench's figures were readable. The openloop bench printed the level table at each crossing. At ff, 105 C, 1.62 V with res and cap low it reads bp and bn 202 and 201 mV, pair gates 53 to 59 mV, idle taps 126 to 135 mV, selected taps 106 to 109 mV, follower gate 72 to 74 mV and rf_out 29 mV, against 171 and 167, 45 to 49, 107 to 114, 61 and 25 mV in the plan's table for the terminated balun.
 
-Against the specification's limits, the output power misses at the three hot crossings and the detector gain at the same three, as they do at ss_hot (both rows stand in `signoff/pending`). The trim authority misses at ss, 105 C, 1.62 V with res and cap low: 7.0 degrees against 8, because the DAC's step follows absolute temperature and not the polyphase resistance (bias, DAC and selector notes). At ff, -40 C, 1.98 V with res and cap high the same cause gives 12.0 degrees and a largest step of 0.95 degrees, close to its limit of 1. This miss was not mended and stands in `signoff/pending`. The active power reaches 36.2 mW at ss, -40 C and 1.98 V, against the 36 mW that the specification states at tt only. The detector null at ss, -40 C, 1.98 V (0.50 degrees) sits at the project's 0.5 degree row.
+With CI's three mismatch samples at the two hot crossings with res and cap low (`signoff sim bench/crossings.toml trim` and `openloop` with `--samples 3`, same commit), the trim authority reads 9.23 to 9.27 degrees with steps of 0.76 to 0.78 degrees at ss, 105 C, 1.62 V, and 9.94 to 9.98 degrees with 0.75 degrees at ff, 105 C, 1.62 V, so the trim rows hold there. The output power reads -20.17 to -20.49 and -20.40 to -20.74 dBm, against -15, and the 90/270 separation at ss, 105 C, 1.62 V with res and cap low reaches 1.85 degrees with 1.97 % of common mode.
 
-At ff, 105 C and 1.62 V the output power and the separations are worse than at any sign-off corner, because the low supply and the hot, fast devices leave the pairs and the follower the least headroom, and at ss, 105 C, 1.62 V with res and cap low the taps fall to 146 mV.
+Against the specification's limits, the output power misses at the four hot crossings and the detector gain at the same four, as both do at ss_hot (both rows stand in `signoff/pending`); the detector gain falls lowest, to 1.52 mV/deg, at ff, 105 C, 1.62 V with res and cap low, where the taps carry the least. The trim authority, which missed at ss, 105 C, 1.62 V with res and cap low with the weak-inversion reference (7.0 degrees in the earlier crossing runs with the first balun), reads 9.25 degrees there now. The active power reaches 39.5 mW at ss, -40 C, 1.98 V, against the 36 mW that the specification states at tt only.
