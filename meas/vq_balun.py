@@ -1,7 +1,8 @@
 """Balun outputs under the carrier: level, second harmonic, balance and headroom.
 
 Every phasor is a least-squares fit at a harmonic of the carrier over whole
-carrier cycles of the settled window, on the transient resampled to a uniform grid.
+carrier cycles of the settled window (vq_measure's carrier fits); levels and currents are read on a
+uniform grid over the same window.
 """
 
 import argparse
@@ -11,10 +12,10 @@ import sys
 
 import numpy as np
 
-from vq_measure import MeasureError, print_figures, read_table
+from vq_measure import MeasureError, balance, carrier_phasor, harmonic_amplitude, print_figures, read_table
 
-SAMPLES_PER_CYCLE = 64
 WINDOW_S = 40e-9
+GRID_POINTS = 8192
 
 COLUMNS = [
     "fc_ghz", "vdd", "bp", "bn", "vcm", "string_top",
@@ -33,48 +34,33 @@ def table_constant(table, name):
     return value
 
 
-def resample(table, fc, window=WINDOW_S):
-    """Every column on a uniform grid over the whole carrier cycles that end the run."""
+def settled_window(table, fc, window=WINDOW_S):
+    """Start and stop of the whole carrier cycles that end the run."""
     period = 1.0 / fc
-    stop = table["time"][-1]
+    stop = float(table["time"][-1])
     cycles = int(math.floor(window / period + 1e-9))
     if cycles < 1 or stop - cycles * period < table["time"][0]:
         raise MeasureError("the run is shorter than its settled window")
-    start = stop - cycles * period
-    grid = start + np.arange(cycles * SAMPLES_PER_CYCLE) * (period / SAMPLES_PER_CYCLE)
-    columns = {name: np.interp(grid, table["time"], values)
-               for name, values in table.items() if name != "time"}
-    return grid, columns
-
-
-def harmonic(grid, value, fc, order):
-    """Phasor of value at order times fc, for A cos(2 pi order fc t + phi) = Re(phasor e^(j 2 pi order fc t))."""
-    return complex(2.0 * np.mean(value * np.exp(-1j * 2 * math.pi * order * fc * grid)))
-
-
-def balance(positive, negative):
-    """Ratio in dB and phase off 180 degrees of the negative output against the positive."""
-    if abs(positive) <= 0 or abs(negative) <= 0:
-        raise MeasureError("a balun output has no amplitude")
-    ratio = negative / positive
-    phase = math.degrees(np.angle(-ratio))
-    return 20 * math.log10(abs(ratio)), phase
+    return stop - cycles * period, stop
 
 
 def balun_figures(table):
     fc = table_constant(table, "fc_ghz") * 1e9
-    grid, column = resample(table, fc)
+    start, stop = settled_window(table, fc)
+    # levels and currents on a uniform grid, so means are time averages of the uneven steps
+    grid = np.linspace(start, stop, GRID_POINTS, endpoint=False)
+    column = {name: np.interp(grid, table["time"], values) for name, values in table.items() if name != "time"}
     figures = {}
 
     outputs = {}
     for name in ("bp", "bn"):
-        fundamental = harmonic(grid, column[name], fc, 1)
-        second = harmonic(grid, column[name], fc, 2)
+        fundamental = carrier_phasor(table["time"], table[name], fc, start, stop)
         if abs(fundamental) <= 0:
             raise MeasureError(f"{name} has no amplitude")
+        second = harmonic_amplitude(table["time"], table[name], fc, start, stop, 2)
         outputs[name] = fundamental
         figures[f"{name}_mv"] = 1e3 * abs(fundamental)
-        figures[f"{name}_h2_pct"] = 100 * abs(second) / abs(fundamental)
+        figures[f"{name}_h2_pct"] = 100 * second / abs(fundamental)
     figures["balun_ratio_db"], figures["balun_phase_deg"] = balance(outputs["bp"], outputs["bn"])
 
     # common source in saturation while its gate less its drain stays under its threshold
@@ -95,7 +81,7 @@ def balun_figures(table):
         bias = float(np.mean(current))
         if bias <= 0:
             raise MeasureError(f"follower {side} carries no current")
-        swings.append(abs(harmonic(grid, column[f"coupling_{side}_i"], fc, 1)) / bias)
+        swings.append(abs(carrier_phasor(table["time"], table[f"coupling_{side}_i"], fc, start, stop)) / bias)
         lows.append(float(np.min(current)) / bias)
     figures["follower_margin_mv"] = 1e3 * min(margins)
     figures["follower_swing_ratio"] = max(swings)

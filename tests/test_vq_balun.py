@@ -61,33 +61,6 @@ def write_table(path, table):
     np.savetxt(path, np.column_stack(columns))
 
 
-def test_harmonic_reads_amplitude_and_phase():
-    time = uneven_time()
-    grid, column = vb.resample({"time": time, "v": tone(time, 0.2, -40.0) + tone(time, 0.03, 75.0, order=2)}, FC)
-    first = vb.harmonic(grid, column["v"], FC, 1)
-    second = vb.harmonic(grid, column["v"], FC, 2)
-    assert abs(first) == pytest.approx(0.2, rel=5e-3)
-    assert math.degrees(np.angle(first)) == pytest.approx(-40.0, abs=0.2)
-    assert abs(second) == pytest.approx(0.03, rel=1e-2)
-    assert math.degrees(np.angle(second)) == pytest.approx(75.0, abs=0.5)
-
-
-def test_balance_sign_and_ratio():
-    bp = complex(0.2, 0.0)
-    bn = -0.18 * np.exp(1j * math.radians(2.0))
-    ratio, phase = vb.balance(bp, bn)
-    assert ratio == pytest.approx(20 * math.log10(0.9), abs=1e-6)
-    assert phase == pytest.approx(2.0, abs=1e-6)
-    ratio, phase = vb.balance(bn, bp)
-    assert ratio == pytest.approx(-20 * math.log10(0.9), abs=1e-6)
-    assert phase == pytest.approx(-2.0, abs=1e-6)
-
-
-def test_balance_rejects_a_dead_output():
-    with pytest.raises(vb.MeasureError):
-        vb.balance(0j, complex(0.1, 0))
-
-
 def test_figures_of_a_known_balun():
     figures = vb.balun_figures(balun_table())
     assert figures["bp_mv"] == pytest.approx(240.0, rel=5e-3)
