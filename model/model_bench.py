@@ -157,16 +157,17 @@ def search_result(table):
     expected = trials[-1]["code"] if trials[-1]["cmp_high"] else trials[-1]["code"] - 1
     if final != expected:
         raise BenchError(f"final code {final} does not follow the last decision (expected {expected})")
-    skew = measure.tap_skew(table, fc, stop - FINAL_FIT_S, stop)
-    return trials, final, skew
+    phases = [measure.fit_carrier(time, table[name], fc, stop - FINAL_FIT_S, stop)[1]
+              for name in ("t0", "t90", "t180", "t270")]
+    return trials, final, measure.iq_skew(phases), measure.phase_error(phases)
 
 
-def agreement(model_skew_deg, transistor_skew_deg):
-    """Difference of the calibrated phase errors, each the magnitude of the I/Q skew at the taps."""
-    for value in (model_skew_deg, transistor_skew_deg):
-        if not math.isfinite(value):
-            raise BenchError("a calibrated skew is not a number")
-    return abs(abs(model_skew_deg) - abs(transistor_skew_deg))
+def agreement(model_error_deg, transistor_error_deg):
+    """Difference of the calibrated phase errors at the taps, each the largest spacing error."""
+    for value in (model_error_deg, transistor_error_deg):
+        if not math.isfinite(value) or value < 0:
+            raise BenchError(f"a calibrated phase error reads {value}")
+    return abs(model_error_deg - transistor_error_deg)
 
 
 # bench
@@ -201,10 +202,11 @@ def run(folder, header, netlist, corner, temp, res, cap):
                                temp_c=temp, qi_ratio_db=sweep["qi_ratio_db"])
     model_code, _ = model.search()
     model_skew = model.skew_deg(model_code)
+    model_error = model.phase_error_deg(model_code)
 
     simulate(SEARCH_DECK, folder / "search", header, netlist, ["model_search.dat"])
     table = measure.read_table(os.path.join(folder / "search", "model_search.dat"), SEARCH_COLUMNS)
-    trials, final, transistor_skew = search_result(table)
+    trials, final, transistor_skew, transistor_error = search_result(table)
 
     record = {
         "corner": corner,
@@ -217,14 +219,17 @@ def run(folder, header, netlist, corner, temp, res, cap):
         "noise": {"comparator_input_v_rms": noise_v, "source": ".noise estimate of the comparator and low-pass"},
         "model": model.to_dict(),
         "search": {"transistor_trials": trials, "transistor_code": final, "transistor_skew_deg": transistor_skew,
-                   "model_code": model_code, "model_skew_deg": model_skew},
+                   "transistor_phase_error_deg": transistor_error, "model_code": model_code,
+                   "model_skew_deg": model_skew, "model_phase_error_deg": model_error},
     }
     (folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
     return {
-        "agreement_deg": agreement(model_skew, transistor_skew),
-        "calibrated_model_deg": abs(model_skew),
-        "calibrated_transistor_deg": abs(transistor_skew),
+        "agreement_deg": agreement(model_error, transistor_error),
+        "calibrated_model_deg": model_error,
+        "calibrated_transistor_deg": transistor_error,
+        "skew_model_deg": model_skew,
+        "skew_transistor_deg": transistor_skew,
         "code_model": model_code,
         "code_transistor": final,
         "fit_residual_deg": model.fit_residual_deg,

@@ -110,22 +110,35 @@ def test_search_result_reads_trials_decisions_and_final_skew(tmp_path):
     columns = search_table([16, 24, 20, 22, 21], [1, 0, 1, 0, 1], 0.7)
     write_table(tmp_path / "search.dat", columns)
     table = bench.measure.read_table(tmp_path / "search.dat", bench.SEARCH_COLUMNS)
-    trials, final, skew = bench.search_result(table)
+    trials, final, skew, error = bench.search_result(table)
     assert [trial["code"] for trial in trials] == [16, 24, 20, 22, 21]
     assert [trial["cmp_high"] for trial in trials] == [True, False, True, False, True]
     assert trials[0]["input_v"] == pytest.approx(2e-3)
     assert trials[1]["input_v"] == pytest.approx(-3e-3)
     assert final == 21
     assert skew == pytest.approx(0.7, abs=0.01)
+    assert error == pytest.approx(0.7, abs=0.01)
 
 
 def test_search_result_reads_a_negative_skew_and_a_cleared_last_bit(tmp_path):
     columns = search_table([16, 8, 4, 2, 1], [0, 0, 0, 0, 0], -2.5)
     write_table(tmp_path / "search.dat", columns)
     table = bench.measure.read_table(tmp_path / "search.dat", bench.SEARCH_COLUMNS)
-    trials, final, skew = bench.search_result(table)
+    trials, final, skew, error = bench.search_result(table)
     assert final == 0
     assert skew == pytest.approx(-2.5, abs=0.01)
+    assert error == pytest.approx(2.5, abs=0.01)
+
+
+def test_search_result_phase_error_takes_the_worst_spacing(tmp_path):
+    columns = search_table([16, 24, 20, 22, 21], [1, 0, 1, 0, 1], 0.2)
+    # t180 one degree late: spacings 90.2, 90.8, 89.2 and 89.8, so the error is 0.8 and the skew -0.3
+    columns["t180"] = 0.2 * np.cos(2 * math.pi * FC * columns["time"] + math.radians(181.0))
+    write_table(tmp_path / "search.dat", columns)
+    table = bench.measure.read_table(tmp_path / "search.dat", bench.SEARCH_COLUMNS)
+    _, _, skew, error = bench.search_result(table)
+    assert error == pytest.approx(0.8, abs=0.01)
+    assert skew == pytest.approx(-0.3, abs=0.01)
 
 
 def test_search_result_fails_when_the_final_code_ignores_the_last_decision(tmp_path):
@@ -191,15 +204,17 @@ def test_trim_sweep_fails_on_a_missing_file(tmp_path):
 
 # agreement
 
-def test_agreement_compares_magnitudes_in_both_orders():
-    assert bench.agreement(0.3, -0.5) == pytest.approx(0.2)
-    assert bench.agreement(-0.5, 0.3) == pytest.approx(0.2)
+def test_agreement_in_both_orders():
+    assert bench.agreement(0.3, 0.5) == pytest.approx(0.2)
+    assert bench.agreement(0.5, 0.3) == pytest.approx(0.2)
     assert bench.agreement(2.0, 0.5) == pytest.approx(1.5)
 
 
-def test_agreement_fails_on_nan():
+def test_agreement_fails_on_nan_or_a_negative_error():
     with pytest.raises(bench.BenchError):
         bench.agreement(float("nan"), 0.3)
+    with pytest.raises(bench.BenchError):
+        bench.agreement(0.3, -0.5)
 
 
 def test_kit_corner_maps_signoff_settings():
