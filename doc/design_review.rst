@@ -32,8 +32,8 @@ not built yet, the finding stands in ``signoff/pending``.
        flop while ``pd`` is high. The pd bench simulates the synthesised logic as the kit's
        standard cells from the kit's SPICE, with the clock running.
      - ``powerdown_current`` on the pd bench, in which the logic has a supply of its own
-       (``i_logic_ua``) and its outputs are checked at their reset values (``logic_code``,
-       ``logic_off_reset``). The bench also prints OpenSTA's leakage of the same netlist at the
+       (``i_logic_ua``) and its outputs are checked at their reset values (``logic_code``, and
+       ``logic_off_reset`` in the project row ``powerdown_logic_reset``). The bench also prints OpenSTA's leakage of the same netlist at the
        kit's ff_100C_1v95 corner (``logic_leakage_ua``). The logic bench checks that the gated
        clock makes no edge while ``pd`` is high.
    * - R3

@@ -31,6 +31,7 @@ Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/
 | Enable to done, output within 1 dB | at most 1.2 us | 1.001 us | ss_cold | wake | met |
 | Active power, typical | at most 36 mW | 34.2 mW | tt | wake | met |
 | Power-down current, 105 C, 1.98 V, the logic as the kit's cells | at most 5 uA | 4.60 uA (0.33 of it the logic's) | ff process | pd | met |
+| Logic off its reset levels in power-down (project row) | 0 | 0 | ff process, 105 C, 1.98 V, `signoff sim` on commit 51598fe | pd | met |
 | Trim authority, each way from 10000 | at least 8 deg | 8.35 deg | ss_cold, mismatch sample 1 | trim | met |
 | Largest trim step | at most 1 deg | 0.85 deg | ss_cold, mismatch sample 2 | trim | met |
 | Detector gain | at least 3 mV/deg | 2.71 mV/deg (2.79 at tt) | ss_hot | detector | open |
@@ -38,7 +39,7 @@ Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.50 mV | tt | offset | met |
 | Calibrates and sends all four symbols | 1 | 1 at every corner and sample | | wake | met |
 | Reference start-up from en, with mismatch | at most 320 ns | 205 ns | ss_cold, mismatch sample 1 | startup | met |
-| Model against transistors, calibrated phase error | at most 1.5 deg | 0.09 deg | ss_cold | model | met |
+| Model against transistors, calibrated phase error | at most 1.5 deg | 0.77 deg (0.09 in this run, on the I/Q skew) | tt, model bench on commit 51598fe | model | met |
 | Logic bench failures | 0 | 0 | | cal_bench | met |
 | Unknown outputs after reset | 0 | 0 | | cal_reset | met |
 | Routing violations of the logic | 0 | 0 | | cal_flow | met |
@@ -49,7 +50,7 @@ The balun's followers are LVT devices with their bodies tied to their sources, a
 
 The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.45 deg at ss_cold, extracted.
 
-The calibration model (Calibration model notes) is fitted at each corner by the model bench to its own runs on transistors (a 32-code trim sweep, the detector's transfer and a `.noise` estimate of the comparator), predicts where the search ends, and is compared with one search on transistors from the settled operating point. In the sign-off run of commit 41b1754 it ended on the transistor search's code at every corner, 0.03 to 0.09 deg apart in calibrated skew, and its planted fault (a detector low-pass resistor drawn a decade long) failed `model_agreement` at three corners (13.3 deg at tt). `make model-records` runs the model over 1000 mismatch seeds and 10,000 random symbols per corner (`doc/model/records.json`), `make noise` runs the noise deck alone at the four corners, and the datasheet collects the electrical figures of this run with the model's records and plots (`scripts/datasheet_plots.py`, `scripts/layout_png.py`). The pd bench simulates the synthesised logic as the kit's standard cells on a supply of its own (0.20 to 0.33 uA of the power-down current) and prints OpenSTA's leakage of the same netlist apart (0.57 uA at the kit's ff, 100 C, 1.95 V corner).
+The calibration model (Calibration model notes) is fitted at each corner by the model bench to its own runs on transistors (a 32-code trim sweep, the detector's transfer and a `.noise` estimate of the comparator), predicts where the search ends, and is compared with one search on transistors from the settled operating point. It ends on the transistor search's code at every corner. On commit 51598fe, which compares the calibrated phase error at the taps (the largest spacing error, so the taps' opposite-symbol separations count), the model bench reads an agreement of 0.37 to 0.77 deg; the sign-off run of commit 41b1754 compared the I/Q skews and read 0.03 to 0.09 deg, and its planted fault (a detector low-pass resistor drawn a decade long) failed `model_agreement` at three corners (13.3 deg at tt). `make model-records` runs the model over 1000 mismatch seeds and 10,000 random symbols per corner (`doc/model/records.json`), `make noise` runs the noise deck alone at the four corners, and the datasheet collects the electrical figures of this run with the model's records and plots (`scripts/datasheet_plots.py`, `scripts/layout_png.py`). The pd bench simulates the synthesised logic as the kit's standard cells on a supply of its own (0.20 to 0.33 uA of the power-down current) and prints OpenSTA's leakage of the same netlist apart (0.57 uA at the kit's ff, 100 C, 1.95 V corner).
 
 Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The first balun's loop error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, 36 runs outside CI on commit 7455b90, where the output power and the detector gain miss at the four hot crossings and the trim rows hold) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make balun` runs the balun under the carrier at the four corners and prints bp and bn, their second harmonic, balance and headroom margins (RF chain notes, LVT balun). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
 

@@ -91,7 +91,7 @@ Every figure below is from one sign-off run, `signoff run signoff/modulator.toml
 | Comparator input noise, rms (estimate) | `.noise`, model bench | 0.18 mV (ss_cold) | 0.24 mV | 0.26 mV (ss_hot) | | printed |
 | Reference start-up from `en` | samples | 143 ns | 153 to 158 ns | 205 ns (ss_cold, sample 1) | at most 320 ns | met |
 | Calibrates and sends all four symbols | every corner, and tt alone | 1 | 1 | 1 | 1 | met |
-| Model against transistors, calibrated phase error | model bench | 0.03 deg | 0.03 deg | 0.09 deg (ss_cold) | at most 1.5 deg | met |
+| Model against transistors, calibrated phase error at the taps | model bench through `signoff sim` on commit 51598fe | 0.37 deg | 0.77 deg | 0.77 deg (tt) | at most 1.5 deg | met |
 | Logic bench failures, unknown outputs after reset, routing violations | RTL and the stock OpenROAD flow | | 0, 0, 0 | | 0 | met |
 | Setup or hold slack, 5 % derate | slow and fast Liberty corners | 0.091 ns (fast) | | 0.239 ns (slow) | at least 0 ns | met |
 
@@ -101,16 +101,16 @@ At 105 C, 1.98 V the analog core draws 4.27 uA at ff and the logic 0.33 uA. The 
 
 ## Calibration model
 
-The calibration is also described by a Python model (`model/vq_model.py`, described in the Calibration model notes). It solves the two polyphase stages as nodal equations with the four trim shunts' triode conductance against their gate voltages, the string DAC's taps, the detector's gain and null, and the comparator's threshold and input noise, and runs the 5-bit search as the logic does. Its parameters are fitted at each corner to the model bench's own runs on transistors (a 32-code trim sweep, the detector's transfer at codes 12 and 20, and a `.noise` estimate of the comparator). The comparator noise is an estimate, because ngspice has no periodic noise analysis. The model bench of the sign-off run read:
+The calibration is also described by a Python model (`model/vq_model.py`, described in the Calibration model notes). It solves the two polyphase stages as nodal equations with the four trim shunts' triode conductance against their gate voltages, the string DAC's taps, the detector's gain and null, and the comparator's threshold and input noise, and runs the 5-bit search as the logic does. Its parameters are fitted at each corner to the model bench's own runs on transistors (a 32-code trim sweep, the detector's transfer at codes 12 and 20, and a `.noise` estimate of the comparator). The comparator noise is an estimate, because ngspice has no periodic noise analysis. The model bench read:
 
-| Corner | Fit residual, rms | Code, model and transistor search | Calibrated skew at the taps, model and transistors | Agreement |
+| Corner | Fit residual, rms | Code, model and transistor search | Calibrated phase error at the taps, model and transistors | Agreement |
 |---|---|---|---|---|
-| tt | 0.014 deg | 21, 21 | 0.06, 0.08 deg | 0.03 deg |
-| ss_hot | 0.066 deg | 15, 15 | 0.37, 0.42 deg | 0.06 deg |
-| ss_cold | 0.020 deg | 16, 16 | 0.15, 0.24 deg | 0.09 deg |
-| ff_cold | 0.010 deg | 18, 18 | 0.08, 0.05 deg | 0.03 deg |
+| tt | 0.014 deg | 21, 21 | 0.06, 0.83 deg | 0.77 deg |
+| ss_hot | 0.066 deg | 15, 15 | 0.37, 0.73 deg | 0.37 deg |
+| ss_cold | 0.020 deg | 16, 16 | 0.15, 0.72 deg | 0.57 deg |
+| ff_cold | 0.010 deg | 18, 18 | 0.08, 0.61 deg | 0.53 deg |
 
-The wake bench's searches without mismatch in the same run ended on the same four codes. The records of `make model-records` on the same commit (1000 mismatch seeds and 10,000 random symbols per corner, model figures at the taps, `doc/model/records.json`):
+These are from the model bench through `signoff sim` on commit 51598fe, which compares the phase error at the taps. The model's opposite taps are exact negatives, so the transistors' tap separations (up to about 1.4 degrees off 180) set the difference; the I/Q skews agree within 0.1 degree. The wake bench's searches without mismatch in the sign-off run of commit 41b1754 ended on the same four codes. The records of `make model-records` on the same commit (1000 mismatch seeds and 10,000 random symbols per corner, model figures at the taps, `doc/model/records.json`):
 
 | Corner | Phase error over the seeds, p50 / p99 / worst | Within one step of the best code | Out of range | EVM rms, nominal / p99 |
 |---|---|---|---|---|

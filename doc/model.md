@@ -85,22 +85,22 @@ The model bench (`model/model_bench.py`, bench `model` of the models configurati
 
 The search deck starts from the settled operating point at code 10000 with the carrier on and the comparator clocked from the search's first edge at 100 ns. The bench's control script takes the place of `vq_cal`: it reads `cmp` just before every third clock edge, keeps or clears the trial bit, and sets the next one, so every trial settles for two clock cycles before the comparator evaluates, as in the logic. The code reaches the core through the kit's output buffers, as in the trim bench. After the fifth decision the code is held for 20 ns and the I/Q skew is read at the taps over the last 4 ns.
 
-The model is fitted to the first three runs with the kit's resistor and capacitor corner and the temperature of the run, searches without noise and with the comparator's threshold at zero, and gives the skew at its final code. The calibrated phase error of both is the magnitude of the I/Q skew at the taps, and `agreement_deg` is the difference of the two magnitudes. The bench prints both codes and both figures beside it, and writes everything it read and fitted to `model_fit.json` in its run folder, which `model/records.py` reads. A simulation that fails, a missing output file or a search record whose final code does not follow its last decision makes the bench exit non-zero.
+The model is fitted to the first three runs with the kit's resistor and capacitor corner and the temperature of the run, searches without noise and with the comparator's threshold at zero, and gives the taps at its final code. The calibrated phase error of both is the project's phase error read at the four taps (the largest deviation of an adjacent spacing from 90 degrees), and `agreement_deg` is the difference of the two. The bench prints both codes, both phase errors and both I/Q skews, and writes everything it read and fitted to `model_fit.json` in its run folder, which `model/records.py` reads. A simulation that fails, a missing output file, a search record whose final code does not follow its last decision, or a phase error that is not a number makes the bench exit non-zero.
 
-The sign-off run in the `.ci/run` of commit 41b1754 read, at the four corners without mismatch (polyphase and selector extracted, other blocks schematic, about 4.5 CPU minutes a corner):
+The model bench through `signoff sim` at the four corners without mismatch on commit 51598fe (polyphase and selector extracted, other blocks schematic, 15 CPU minutes for the four) read:
 
-| Corner | Code, model / transistors | Calibrated skew, model / transistors | Agreement | Fit rms | Detector gain, null | Comparator noise (estimate) |
-|---|---|---|---|---|---|---|
-| tt | 21 / 21 | 0.06 / 0.08 deg | 0.03 deg | 0.014 deg | 2.79 mV/deg, -0.21 deg | 0.24 mV |
-| ss_hot | 15 / 15 | 0.37 / 0.42 deg | 0.06 deg | 0.066 deg | 2.71 mV/deg, +0.06 deg | 0.26 mV |
-| ss_cold | 16 / 16 | 0.15 / 0.24 deg | 0.09 deg | 0.020 deg | 3.67 mV/deg, -0.04 deg | 0.18 mV |
-| ff_cold | 18 / 18 | 0.08 / 0.05 deg | 0.03 deg | 0.010 deg | 3.30 mV/deg, -0.06 deg | 0.22 mV |
+| Corner | Code, model / transistors | Calibrated phase error at the taps, model / transistors | Agreement | I/Q skew, model / transistors | Fit rms | Detector gain, null | Comparator noise (estimate) |
+|---|---|---|---|---|---|---|---|
+| tt | 21 / 21 | 0.06 / 0.83 deg | 0.77 deg | -0.06 / -0.08 deg | 0.014 deg | 2.79 mV/deg, -0.21 deg | 0.24 mV |
+| ss_hot | 15 / 15 | 0.37 / 0.73 deg | 0.37 deg | 0.37 / 0.42 deg | 0.066 deg | 2.71 mV/deg, +0.06 deg | 0.26 mV |
+| ss_cold | 16 / 16 | 0.15 / 0.72 deg | 0.57 deg | 0.15 / 0.24 deg | 0.020 deg | 3.67 mV/deg, -0.04 deg | 0.18 mV |
+| ff_cold | 18 / 18 | 0.08 / 0.61 deg | 0.53 deg | 0.08 / 0.05 deg | 0.010 deg | 3.30 mV/deg, -0.06 deg | 0.22 mV |
 
-The search on transistors ends on the model's code at every corner, and so did the wake bench's searches without mismatch in the same run. The figures differ by the fit's residual at that code and by the skew that the final code settles to within 20 ns. The sign-off run of commit 3536557, before the LVT balun and the strong-inversion reference, read 0.02 to 0.13 degrees with the same agreement of codes.
+The search on transistors ends on the model's code at every corner, and so did the wake bench's searches without mismatch in the sign-off run of commit 41b1754, and the I/Q skews agree within 0.1 degree. The agreement is set by what the model leaves out: its opposite taps are exact negatives, while on transistors the 0/180 and 90/270 separations at the taps sit up to about 1.4 degrees off 180 (openloop bench), so the transistors' phase error at the taps exceeds their skew by half of that. The sign-off runs of commits 3536557 and 41b1754 compared the magnitudes of the I/Q skew, which leave the separations out, and read 0.02 to 0.13 degrees; the phase error is what the row names.
 
 ### Planted fault
 
-`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. In a scratch run of the model bench at tt on a copy of the tree of commit 3536557 with the patch applied, the detector's transfer with the comparator clock stopped moved little (gain 2.15 against 2.21 mV/deg, null -1.29 against -0.14 degrees), so the model predicted code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sat about 50 mV low at every decision, and the search on transistors ran to code 0 and 14.6 degrees of skew. In the sign-off run of commit 41b1754 the fault entry read an agreement of 13.30 degrees at tt and 12.99 at ff_cold, where the search on transistors ran to code 0, and 1.88 at ss_hot and 1.37 at ss_cold, where it ended at code 16 against the model's 19, so `model_agreement` failed at three corners and the fault was caught.
+`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. In a scratch run of the model bench at tt on a copy of the tree of commit 3536557 with the patch applied, the detector's transfer with the comparator clock stopped moved little (gain 2.15 against 2.21 mV/deg, null -1.29 against -0.14 degrees), so the model predicted code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sat about 50 mV low at every decision, and the search on transistors ran to code 0 and 14.6 degrees of skew. In the sign-off run of commit 41b1754, which compared the I/Q skews, the fault entry read an agreement of 13.30 degrees at tt and 12.99 at ff_cold, where the search on transistors ran to code 0, and 1.88 at ss_hot and 1.37 at ss_cold, where it ended at code 16 against the model's 19, so `model_agreement` failed at three corners and the fault was caught.
 
 ## Records
 
