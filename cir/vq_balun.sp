@@ -65,9 +65,9 @@ xrbn vcm bn vss sky130_fd_pr__res_high_po w=0.35 l=4.3
 
 * vcm
 * fixed by a resistor to ground rather than by the followers, so the trim string's top stays under vdd.
-* it carries the string's current (20 uA assumed) and 50 uA from the mirror; at w=1 each um of
+* it carries the string's current (about 25 uA at tt) and 50 uA from the mirror; at w=1 each um of
 * vcm_length adds 325 ohm to 346 ohm of heads
 xpv vcm pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 50 uA
-xrvcm vcm vss vss sky130_fd_pr__res_high_po w=1 l={vcm_length} ; 3.3 kohm, 0.23 V at 70 uA
+xrvcm vcm vss vss sky130_fd_pr__res_high_po w=1 l={vcm_length} ; 3.3 kohm, about 0.25 V at tt
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
 .ends
