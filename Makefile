@@ -3,7 +3,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout extracted sim modes threshold crossings trim-agreement dac-step balun noise model-records datasheet-png test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl layout extracted sim modes threshold loop-terms crossings trim-agreement dac-step balun noise model-records datasheet-png test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
@@ -85,6 +85,11 @@ SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
 threshold: rtl layout extracted
 	signoff sim signoff/modulator.toml threshold --corner $(SIGNOFF_CORNERS) --samples 0 --out build/threshold/plain
 	signoff sim signoff/modulator.toml threshold --corner $(SIGNOFF_CORNERS) --samples 3 --out build/threshold/samples
+
+# the loop's error terms per corner from the last sign-off run and make threshold
+loop-terms:
+	$(PYTHON) scripts/loop_terms.py build/signoff/modulator/spec \
+		--threshold build/threshold/plain/spec/threshold build/threshold/samples/spec/threshold
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := openloop trim threshold offset s22 startup
