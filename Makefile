@@ -86,10 +86,11 @@ threshold: rtl layout extracted
 	signoff sim signoff/modulator.toml threshold --corner $(SIGNOFF_CORNERS) --samples 0 --out build/threshold/plain
 	signoff sim signoff/modulator.toml threshold --corner $(SIGNOFF_CORNERS) --samples 3 --out build/threshold/samples
 
-# the loop's error terms per corner from the last sign-off run and make threshold
+# the loop's error terms and the signal levels per corner from the last sign-off run and make threshold
 loop-terms:
 	$(PYTHON) scripts/loop_terms.py build/signoff/modulator/spec \
 		--threshold build/threshold/plain/spec/threshold build/threshold/samples/spec/threshold
+	$(PYTHON) scripts/level_table.py build/signoff/modulator/spec/openloop
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := openloop trim threshold offset s22 startup

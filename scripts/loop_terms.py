@@ -47,17 +47,17 @@ def read_figures(path):
     return figures
 
 
-def runs(bench_folder):
+def runs(bench_folder, corners=CORNERS):
     """{(corner, sample or 0): folder} of one bench; sample 0 is the run without mismatch."""
     if not bench_folder.is_dir():
         raise TermError(f"{bench_folder} is missing")
     found = {}
     for folder in sorted(bench_folder.iterdir()):
         match = FOLDER.match(folder.name)
-        if folder.is_dir() and match and match["corner"] in CORNERS:
+        if folder.is_dir() and match and match["corner"] in corners:
             found[(match["corner"], int(match["sample"] or 0))] = folder
     if not found:
-        raise TermError(f"{bench_folder} holds no run of a sign-off corner")
+        raise TermError(f"{bench_folder} holds no run at {', '.join(corners)}")
     return found
 
 
