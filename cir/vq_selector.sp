@@ -46,21 +46,21 @@ xselect270_nb select270 q_data vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 xselect270_nc select270 mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off gate low
 
 * tap coupling
-xcouple0 t0 in0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf, 130 ohm against the 500 ohm tap
-xcouple90 t90 in90 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ as xcouple0
-xcouple180 t180 in180 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ as xcouple0
-xcouple270 t270 in270 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ as xcouple0
-xbias0 in0 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 10 ns with the coupling capacitor
+xcouple0 t0 in0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf, a larger one loads the tap more than it adds at the follower
+xcouple90 t90 in90 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as xcouple0
+xcouple180 t180 in180 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as xcouple0
+xcouple270 t270 in270 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as xcouple0
+xbias0 in0 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, 9 ns with the coupling capacitor
 xbias90 in90 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ as xbias0
 xbias180 in180 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ as xbias0
 xbias270 in270 vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ as xbias0
 
 * pass gates
 * four identical gates into one node, so each symbol sees the same path and the three idle taps cancel
-xpass0 in0 select0 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 150 ohm on, small off capacitance
-xpass90 in90 select90 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
-xpass180 in180 select180 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
-xpass270 in270 select270 common vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
+xpass0 in0 select0 common vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for less on-resistance at 0.4 v source, wider adds more common-node capacitance than it saves
+xpass90 in90 select90 common vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
+xpass180 in180 select180 common vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
+xpass270 in270 select270 common vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpass0
 xbias_common common vsel vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, holds the node while muted
 
 * gate drive hold
@@ -71,18 +71,24 @@ xhold180 select180 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
 xhold270 select270 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
 
 * output follower
-* the series resistor moves the output impedance into 40 to 65 ohm at every corner.
-xcouple_gate common follower_gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, ten times the follower input
+* the common node is the top plate of the follower's coupling capacitor, reached by four equal spokes
+xcouple_gate common follower_gate sky130_fd_pr__cap_mim_m3_1 w=62 l=8.1 $ 1 pf, one plate along the pass-gate row; a larger bottom plate loads the gate more than it gains
 xbias_gate follower_gate vdd vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, gate sits at vdd
-xfollower vdd follower_gate follower vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 um, 1/gm near 40 ohm at 4 ma
-xsink follower nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=80 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 ma
-xseries1 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
-xseries2 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
-xseries3 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
-xseries4 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
-xseries5 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
-xseries6 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
-xseries7 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
-xseries8 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ eight in parallel, 13 ohm
+* body tied to the source in an isolated p-well, so the gain into 50 ohm loses nothing to the body effect
+xfollower vdd follower_gate follower follower sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 um, 1/gm 28 to 52 ohm over the corners at 4 ma
+xsink follower nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=78 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 78 units, 4 ma with the higher drain of the body-tied follower
+* the series resistor keeps the output's real part within 35 to 65 ohm from ff_cold to ss_hot
+xseries1 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ twelve in parallel, 8.7 ohm
+xseries2 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries3 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries4 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries5 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries6 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries7 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries8 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries9 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries10 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries11 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
+xseries12 follower drive vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ as xseries1
 xcouple_out drive rf_out sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf, 8 ohm at 2.44 ghz
 .ends

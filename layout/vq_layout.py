@@ -405,3 +405,27 @@ def interdigitated(canvas, kind, x, y, w, l, strips, gates, gap=0.3):
         canvas.box("met2", mid_bus)
     return {"up": up_bus, "down": down_bus, "mid": mid_bus, "top": bars.get("top"),
             "bottom": bars.get("bottom"), "diff": diff}
+
+
+LAYERS.update({"dnwell": (64, 18), "lvtn": (125, 44)})
+
+
+def isolated_pwell(canvas, inner):
+    """Deep n-well under inner with an n-well ring round it and an n-tap down the ring's left side.
+
+    inner is the p-well left inside the ring. The ring reaches 0.5 um outside the deep n-well and
+    1.6 um inside it. Returns the n-tap's met1.
+    """
+    canvas.box("dnwell", inner.grown(1.6))
+    outer = inner.grown(2.1)
+    canvas.rect("nwell", outer.x1, outer.y1, inner.x1, outer.y2)
+    canvas.rect("nwell", inner.x2, outer.y1, outer.x2, outer.y2)
+    canvas.rect("nwell", outer.x1, outer.y1, outer.x2, inner.y1)
+    canvas.rect("nwell", outer.x1, inner.y2, outer.x2, outer.y2)
+    return tap(canvas, "n", inner.x1 - 1.5, inner.y1 - 1.2, inner.y2 - inner.y1 + 2.4)
+
+
+def low_threshold(canvas, device):
+    """lvtn over a device drawn by mos, its diffusion and gate bar."""
+    diff, bar = device["diff"], device["bar"]
+    canvas.rect("lvtn", diff.x1 - 0.25, diff.y1 - 0.25, diff.x2 + 0.25, bar.y2 + 0.05)
