@@ -24,7 +24,66 @@ Extracted wiring capacitance per net, from `signoff extract` on the drawn cell a
 
 ## Selector
 
-The four pass gates stand in one row at a 20 um pitch with a dummy at each end. Each column holds, from the bottom, the hold capacitor of its gate drive, its bias resistor, the pass gate and the tap's coupling capacitor. The sources meet at the common node through an H-tree, so every tap reaches the centre over the same length. The decoder row and its logic tracks sit below the columns, away from the RF path, and the follower, its sink, the series resistors and the output capacitor sit to the right, next to rf_out.
+The four pass gates (`sky130_fd_pr__nfet_01v8_lvt`, w=6) stand in one row at a 20 um pitch with an LVT dummy at each end. Each column holds, from the bottom, the hold capacitor of its gate drive, the pass gate, and the tap's coupling capacitor (15 um square) with its bias resistor beside it. The follower's coupling capacitor is one plate of 62 by 8.1 um (1 pF) under the row, and its top plate is the common node. Each pass gate's source drops straight onto it through a via stack and a 3 um metal 4 stub, so the four spokes of the star have the same shape and the common node carries no other wiring. The bottom plate is the follower gate and leaves on metal 3 toward the follower. The common node's bias resistor stands left of the plate, and vsel runs on metal 3 above the tap capacitors. The decoder row and its logic tracks sit below the columns, away from the RF path.
+
+The follower (`sky130_fd_pr__nfet_01v8_lvt`, seven fingers of w=10) sits to the right in its own isolated p-well: a deep n-well (64/18) under it, an n-well ring that spans 0.5 um outside to 1.6 um inside the deep n-well's edge (the rules ask 0.4 and 1.03 um), an n-tap on the ring tied to vdd, and a p-tap inside tied to the source. Magic extracts the p-well as the net `follower`, which is the body terminal in the schematic, and adds the p-well to deep n-well junction as 21 fF from `follower` to vdd. The nearest other n-well is the decoder's, well beyond the 4.5 um that the deep n-well needs. Every LVT device carries lvtn (125/44) over its diffusion and gate bar. The sink is one row of 20 fingers of w=15.6 (78 units of the schematic), the series resistor twelve res_high_po units of w=5.73 l=0.55 in parallel (8.7 ohm), and the 8 pF output capacitor follows them next to rf_out.
+
+Extracted wiring capacitance per net from `make extracted` on commit 092124c (fF, Magic's capacitance only, plate-to-plate fringe of the capacitors included):
+
+| Net | to vss | total |
+|---|---|---|
+| in0 to in270, each | 7.2 to 7.5 | 28.7 to 28.8 |
+| common | 8.9 | 59.1 |
+| follower_gate | 19.3 | 68.4 |
+| follower | 50.9 | 94.5 |
+| t0 to t270, each | 1.6 to 1.9 | 21.7 to 21.8 |
+
+The pass gates, the coupling capacitors and the follower's plate were sized with an AC deck of the whole core at ss_hot (carrier into rf_in, the code at 10000, each symbol in turn), first on the schematic with estimated wire capacitors (in nodes 7 fF, common 10 fF, follower gate 12 to 28 fF by plate size, follower 47 fF) and then on the extracted layout. The selected tap falls under the series path of its coupling capacitor, its pass gate (about 260 ohm on at ss_hot) and the common node, whose capacitance (about 105 fF on the extracted layout, half of it the follower gate's load through the plate) sets most of the loss. A larger tap capacitor moves loss from the follower step into the selected-tap step, a wider pass gate adds more capacitance than it saves in resistance, and a larger follower plate adds bottom-plate capacitance to the gate faster than it gains in division. On the schematic AC deck the follower's body tie gains 0.55 dB into 50 ohm, its low threshold 0.3 dB and the shorter series resistor 0.4 dB.
+
+Figures from the openloop and s22 benches (`signoff sim signoff/modulator.toml BENCH --corner C --samples 0`) on commit 092124c, polyphase and selector extracted, the other blocks as schematics, without mismatch. The previous selector was run on the same deck in a scratch configuration that differs only in the selector's files (schematic and layout of commit 19a92ed, runs `build/work_sel/ol_*_old`).
+
+| Figure | ss_hot, previous | ss_hot | tt, previous | tt |
+|---|---|---|---|---|
+| idle taps, mV | 207 to 220 | 207 to 220 | 210 to 231 | 210 to 231 |
+| selected tap, mV | 158 to 164 | 163 to 168 | 172 to 178 | 177 to 183 |
+| follower gate, mV | 111 to 114 | 117 to 121 | 125 to 129 | 130 to 135 |
+| rf_out, mV | 43.0 to 44.5 | 52.6 to 54.4 | 53.4 to 55.2 | 63.0 to 65.1 |
+| selected tap against idle, dB | -2.43 | -2.21 | -2.04 | -1.82 |
+| follower gate against selected tap, dB | -3.11 | -2.85 | -2.80 | -2.66 |
+| rf_out against follower gate, dB | -8.21 | -6.98 | -7.40 | -6.34 |
+| output power, dBm | -17.32 | -15.58 | -15.45 | -14.01 |
+| 0/180 and 90/270 separations at rf_out, deg | -0.07, -0.16 | -0.09, -0.07 | -0.48, 1.20 | -0.49, 1.30 |
+| common-mode share at rf_out, % | 0.30 | 0.27 | 1.14 | 1.24 |
+| active power, mW | 27.93 | 27.90 | 34.24 | 34.19 |
+
+| Figure | ss_cold, previous | ss_cold | ff_cold, previous | ff_cold |
+|---|---|---|---|---|
+| selected tap against idle, dB | -2.27 | -2.00 | -1.67 | -1.51 |
+| follower gate against selected tap, dB | -2.81 | -2.45 | -2.77 | -2.76 |
+| rf_out against follower gate, dB | -7.36 | -6.09 | -6.24 | -5.94 |
+| output power, dBm | -13.47 | -11.58 | -12.62 | -12.15 |
+| 0/180 and 90/270 separations at rf_out, deg | -0.38, 0.63 | -0.34, 0.67 | -0.62, 0.59 | -0.63, 0.69 |
+| common-mode share at rf_out, % | 0.63 | 0.68 | 0.66 | 0.77 |
+| active power, mW | 29.08 | 29.06 | 40.34 | 40.27 |
+
+The selected-tap and follower steps remain above their budgets of 2 and 2.5 dB at ss_hot. The separations and the common-mode share at rf_out stay within 0.5 degrees and 0.4 % at ss_hot only. At the other corners the taps already carry 0.27 to 0.94 degrees of 90/270 separation and 0.50 to 0.93 % of common mode, and the new selector adds 0.04 to 0.1 degrees and 0.05 to 0.11 % more than the previous one. This was not run apart. The likely path is the idle taps, which reach the common node through their off pass gates (about 1 fF of wiring and the gates' own capacitance each) and whose sum carries three times the taps' common mode, against a common node that now carries less capacitance.
+
+The output impedance at rf_out (s22 bench deck with the impedance printed, symbol 0, extracted) and the s22 row:
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output impedance, ohm | 47.4 - j10.7 | 59.1 - j15.2 | 46.4 - j9.9 | 37.7 - j9.7 |
+| S22, worst symbol, dB | -19.0 | -15.9 | -19.3 | -15.0 |
+
+### Versions of the selector
+
+| Version | What failed | Cause | Fix |
+|---|---|---|---|
+| Common node as an H-tree under the pass gates, with a 55 um run to the follower's square plate | Selected tap 2.4 dB and follower gate 3.1 dB down at ss_hot (openloop, CI's samples, commit 41b1754) | About 16 fF of tree and run on the common node, and a follower with its body at vss | Star on the follower's plate, body-tied follower |
+| Follower's plate of 2 pF (76 by 13.2 um) with 0.4 pF tap capacitors | Selected tap 2.44 dB and follower gate 3.02 dB down at ss_hot (AC deck, extracted), 0.45 and 0.6 dB worse than the schematic with estimated wiring | The bottom plate put 28 fF on the follower gate | Plate of 1 pF (19 fF), tap capacitors of 0.45 pF |
+| Pass gates of w=12 (schematic, AC deck) | Selected-tap step 0.29 dB and follower step 0.06 dB worse than w=6 | The extra junction and overlap capacitance on the common node outweighs the lower on-resistance | w=6, low threshold |
+| Sink of 80 units under the body-tied follower | 0.15 mW more active power at tt than the previous selector (openloop) | The follower's source sits 0.2 V higher (0.98 against 0.78 V at tt), and channel-length modulation in the sink adds about 80 uA | 78 units |
+| Layout fault patch of the previous script | `patch` refused the hunk | The constants above the tap names changed | Patch made again on the new script, still caught by LVS |
 
 ## Failed versions
 
