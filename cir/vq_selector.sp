@@ -72,7 +72,7 @@ xhold270 select270 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
 
 * output follower
 * the common node is the top plate of the follower's coupling capacitor, reached by four equal spokes
-xcouple_gate common follower_gate sky130_fd_pr__cap_mim_m3_1 w=62 l=8.1 $ 1 pf, one plate along the pass-gate row; a larger bottom plate loads the gate more than it gains
+xcouple_gate common follower_gate sky130_fd_pr__cap_mim_m3_1 w=62 l=8.1 $ 1 pf along the pass-gate row, a larger bottom plate loads the gate more than the division gains
 xbias_gate follower_gate vdd vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, gate sits at vdd
 * body tied to the source in an isolated p-well, so the gain into 50 ohm loses nothing to the body effect
 xfollower vdd follower_gate follower follower sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 um, 1/gm 28 to 52 ohm over the corners at 4 ma

@@ -92,7 +92,7 @@ def main(path):
     canvas.rect("met1", LOGIC_VSS_X - 0.3, logic_vss.y1, logic_vss.x1 + 0.5, logic_vss.y2)
     landing(canvas, LOGIC_VSS_X, BOTTOM_Y, "met1", "met2")
 
-    # the follower's coupling capacitor as one plate under the row; its top plate is the common node
+    # follower's coupling capacitor under the row, its top plate the common node
     band_bottom, band_top = mim(canvas, BAND_X, BAND_Y, BAND_W, BAND_L)
 
     # columns: hold capacitor, pass gate over the plate, tap coupling capacitor and its bias resistor

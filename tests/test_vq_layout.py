@@ -35,7 +35,7 @@ def test_ring_covers_the_deep_nwell_edge(tmp_path):
     well = region(path, "nwell")
     tap = region(path, "tap")
 
-    # magic's nwell.5a and 7: the ring spans 0.4 um outside to 1.03 um inside the deep n-well's edge
+    # the ring spans 0.4 um outside to 1.03 um inside the deep n-well's edge (magic's nwell.5a and 7)
     band = grown(deep, 0.4) - grown(deep, -1.03)
     assert (band - well).is_empty()
     hole = kdb.Region(kdb.Box(10, 10, 5490, 11390))
