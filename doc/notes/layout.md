@@ -68,6 +68,8 @@ Figures from the openloop and s22 benches (`signoff sim signoff/modulator.toml B
 
 The selected-tap and follower steps remain above their budgets of 2 and 2.5 dB at ss_hot. The separations and the common-mode share at rf_out stay within 0.5 degrees and 0.4 % at ss_hot only. At the other corners the taps already carry 0.27 to 0.94 degrees of 90/270 separation and 0.50 to 0.93 % of common mode, and the new selector adds 0.04 to 0.1 degrees and 0.05 to 0.11 % more than the previous one. This was not run apart. The likely path is the idle taps, which reach the common node through their off pass gates (about 1 fF of wiring and the gates' own capacitance each) and whose sum carries three times the taps' common mode, against a common node that now carries less capacitance.
 
+The wake bench on the same commit and configuration, without mismatch, calibrates and transmits at both corners it was run at: -15.54 dBm, 27.87 mW and 0.47 degrees of phase error at ss_hot, and -14.29 dBm, 34.17 mW and 0.97 degrees at tt.
+
 The output impedance at rf_out (s22 bench deck with the impedance printed, symbol 0, extracted) and the s22 row:
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
