@@ -41,9 +41,9 @@ xrcs vdd cs_d vss sky130_fd_pr__res_high_po w=5.73 l=3.44 ; 268 ohm, 1.34 times 
 * lvt with each body tied to its source in an isolated p-well, so the follower loses no gain to the
 * body effect and sits higher above its tail at 1.62 V. junctions are those of 16 fingers of 10 um.
 xfp vdd cg_d fol_p fol_p sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xfp_tail fol_p tail_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 ad=0.58 as=1.16 pd=4.29 ps=8.58 ; 2 mA, pairs of units share a drain
+xfp_tail fol_p tail_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=44 ad=0.58 as=1.16 pd=4.29 ps=8.58 ; 2.2 mA, pairs of units share a drain, so the swing into the scaled polyphase stays under two thirds of it at ss_cold
 xfn vdd cs_d fol_n fol_n sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xfn_tail fol_n tail_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xfn_tail fol_n tail_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=44 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * p-well to deep n-well junctions
 * not instanced: with the kit's sky130_fd_pr__model__parasitic__diode_pw2dn on each follower source

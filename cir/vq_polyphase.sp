@@ -1,29 +1,34 @@
 .subckt vq_polyphase vdd vss bp bn nbias on vtrim_i vtrim_q t0 t90 t180 t270
 * first stage
-xr1a bp mid_a vss sky130_fd_pr__res_high_po w=2.85 l=6.7 ; 885 ohm, a high level eases the followers' slew
-xr1b bp mid_b vss sky130_fd_pr__res_high_po w=2.85 l=6.7
-xr1c bn mid_c vss sky130_fd_pr__res_high_po w=2.85 l=6.7
-xr1d bn mid_d vss sky130_fd_pr__res_high_po w=2.85 l=6.7
-xc1a bp mid_b sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 ; 79 fF, set with the stage loads for zero skew at mid-scale
-xc1b bp mid_c sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xc1c bn mid_d sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xc1d bn mid_a sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+* the network is scaled down in impedance by 1.1 from the first drawing (w=2.85, 6.3 um squares)
+* against its load. more scaling would take the balun followers' swing above two thirds of their bias
+* at ss_cold, or their current above the power budget
+xr1a bp mid_a vss sky130_fd_pr__res_high_po w=3.135 l=6.7 ; 805 ohm
+xr1b bp mid_b vss sky130_fd_pr__res_high_po w=3.135 l=6.7
+xr1c bn mid_c vss sky130_fd_pr__res_high_po w=3.135 l=6.7
+xr1d bn mid_d vss sky130_fd_pr__res_high_po w=3.135 l=6.7
+xc1a bp mid_b sky130_fd_pr__cap_mim_m3_1 w=6.62 l=6.62 ; 92 fF, set with the stage loads for zero skew at mid-scale
+xc1b bp mid_c sky130_fd_pr__cap_mim_m3_1 w=6.62 l=6.62
+xc1c bn mid_d sky130_fd_pr__cap_mim_m3_1 w=6.62 l=6.62
+xc1d bn mid_a sky130_fd_pr__cap_mim_m3_1 w=6.62 l=6.62
 
 * second stage
-xr2a mid_a out_a vss sky130_fd_pr__res_high_po w=2.85 l=10.1 ; 1.27 kohm
-xr2b mid_b out_b vss sky130_fd_pr__res_high_po w=2.85 l=10.1
-xr2c mid_c out_c vss sky130_fd_pr__res_high_po w=2.85 l=10.1
-xr2d mid_d out_d vss sky130_fd_pr__res_high_po w=2.85 l=10.1
-xc2a mid_a out_b sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; 60 fF
-xc2b mid_b out_c sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xc2c mid_c out_d sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xc2d mid_d out_a sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xr2a mid_a out_a vss sky130_fd_pr__res_high_po w=3.135 l=10.1 ; 1.16 kohm
+xr2b mid_b out_b vss sky130_fd_pr__res_high_po w=3.135 l=10.1
+xr2c mid_c out_c vss sky130_fd_pr__res_high_po w=3.135 l=10.1
+xr2d mid_d out_d vss sky130_fd_pr__res_high_po w=3.135 l=10.1
+xc2a mid_a out_b sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78 ; 70 fF
+xc2b mid_b out_c sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78
+xc2c mid_c out_d sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78
+xc2d mid_d out_a sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78
 
 * trim shunts
-xsa out_a vtrim_i mid_a vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; about 10 deg each way at 11 mV per code
-xsb out_b vtrim_q mid_b vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
-xsc out_c vtrim_i mid_c vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
-xsd out_d vtrim_q mid_d vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
+* narrower than R2 alone would ask for, because the neutralized, lighter load raised the trim per
+* code: at w=4.18 the largest step reached 1.15 deg at ss_cold
+xsa out_a vtrim_i mid_a vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.5 ad=1.0 as=1.0 pd=7.48 ps=7.48 ; about 9 deg each way at the weakest corner
+xsb out_b vtrim_q mid_b vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.5 ad=1.0 as=1.0 pd=7.48 ps=7.48
+xsc out_c vtrim_i mid_c vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.5 ad=1.0 as=1.0 pd=7.48 ps=7.48
+xsd out_d vtrim_q mid_d vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.5 ad=1.0 as=1.0 pd=7.48 ps=7.48
 
 * gate bias
 xrgt vdd gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=7 ; about 100 uA
@@ -33,14 +38,14 @@ xgsw foot on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xcgb gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * coupling
-xcca out_a gate_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.39 pF with 66 kohm, 26 ns
-xccb out_b gate_b sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xccc out_c gate_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xccd out_d gate_d sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrba gate_bias gate_a vss sky130_fd_pr__res_high_po w=0.35 l=70 ; 66 kohm
-xrbb gate_bias gate_b vss sky130_fd_pr__res_high_po w=0.35 l=70
-xrbc gate_bias gate_c vss sky130_fd_pr__res_high_po w=0.35 l=70
-xrbd gate_bias gate_d vss sky130_fd_pr__res_high_po w=0.35 l=70
+xcca out_a gate_a sky130_fd_pr__cap_mim_m3_1 w=14.69 l=14.69 ; 0.44 pF with 60 kohm, 26 ns
+xccb out_b gate_b sky130_fd_pr__cap_mim_m3_1 w=14.69 l=14.69
+xccc out_c gate_c sky130_fd_pr__cap_mim_m3_1 w=14.69 l=14.69
+xccd out_d gate_d sky130_fd_pr__cap_mim_m3_1 w=14.69 l=14.69
+xrba gate_bias gate_a vss sky130_fd_pr__res_high_po w=0.35 l=63.54 ; 60 kohm
+xrbb gate_bias gate_b vss sky130_fd_pr__res_high_po w=0.35 l=63.54
+xrbc gate_bias gate_c vss sky130_fd_pr__res_high_po w=0.35 l=63.54
+xrbd gate_bias gate_d vss sky130_fd_pr__res_high_po w=0.35 l=63.54
 
 * amplifier pairs
 * each amplifier inverts, so the taps are named by their measured carrier phase
@@ -54,4 +59,12 @@ xla vdd t0 vss sky130_fd_pr__res_high_po w=5.73 l=5.33 ; 343 ohm, the selected t
 xlb vdd t90 vss sky130_fd_pr__res_high_po w=5.73 l=5.33
 xlc vdd t180 vss sky130_fd_pr__res_high_po w=5.73 l=5.33
 xld vdd t270 vss sky130_fd_pr__res_high_po w=5.73 l=5.33
+
+* neutralization
+* each gate sees the opposite drain through its own cgd (about 11 fF at w=40 under bias, from ac at
+* tt, ss_hot and ff_cold), so the pairs' miller capacitance cancels without a cascode's headroom
+xna gate_a t180 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 ; 11 fF
+xnc gate_c t0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xnb gate_b t270 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xnd gate_d t90 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .ends

@@ -139,14 +139,14 @@ def corner_scales(corner):
 class Network:
     """Element values of the two stages, one entry per branch a, b, c, d."""
 
-    r1: np.ndarray = field(default_factory=lambda: np.full(4, 885.0))
-    c1: np.ndarray = field(default_factory=lambda: np.full(4, 79e-15))
-    r2: np.ndarray = field(default_factory=lambda: np.full(4, 1270.0))
-    c2: np.ndarray = field(default_factory=lambda: np.full(4, 60e-15))
-    coupling: np.ndarray = field(default_factory=lambda: np.full(4, 0.39e-12))
-    gate: np.ndarray = field(default_factory=lambda: np.full(4, 90e-15))
-    gate_bias_r: float = 66e3
-    wire: np.ndarray = field(default_factory=lambda: np.full(4, 44e-15))
+    r1: np.ndarray = field(default_factory=lambda: np.full(4, 805.0))
+    c1: np.ndarray = field(default_factory=lambda: np.full(4, 88e-15))
+    r2: np.ndarray = field(default_factory=lambda: np.full(4, 1157.0))
+    c2: np.ndarray = field(default_factory=lambda: np.full(4, 67e-15))
+    coupling: np.ndarray = field(default_factory=lambda: np.full(4, 0.43e-12))
+    gate: np.ndarray = field(default_factory=lambda: np.full(4, 65e-15))
+    gate_bias_r: float = 60e3
+    wire: np.ndarray = field(default_factory=lambda: np.full(4, 24e-15))
     mid: np.ndarray = field(default_factory=lambda: np.zeros(4))
     gain: np.ndarray = field(default_factory=lambda: np.ones(4))
 

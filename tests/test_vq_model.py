@@ -87,7 +87,7 @@ def test_first_stage_conductance_imbalance_gives_the_all_pass_skew():
     # a transparent second stage leaves the first unloaded: out_a = (G_a - jwC)/(G_a + jwC)
     # against out_b = 1, so the t0-to-t90 spacing is 2 atan(wC/G_a)
     network = open_network()
-    network.r2 = np.full(4, 1e-6)
+    network.r2 = np.full(4, 1e-3)
     network.c2 = np.zeros(4)
     fc = pole_hz(network)
     conductance = 1 / network.r1[0]
