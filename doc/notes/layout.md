@@ -4,23 +4,29 @@
 
 ## Polyphase
 
-The four branches of the network sit in a ring of four identical tiles, each turned by a quarter turn about the ring's centre. A tile holds R1, R2, C1 and C2 of one branch. The bottom plates of C1 and C2 leave the tile on metal 2 and cross the gap to the next tile, where they become its mid and out nodes, so every branch sees the same wiring and the same neighbours. The ring has no ends and carries no dummy units. Every tap (out node) leaves its tile through the outer edge straight into its coupling capacitor, which sits on the tile's arm.
+The four branches of the network sit in a ring of four identical tiles, each turned by a quarter turn about the ring's centre. A tile holds R1, R2, C1 and C2 of one branch. The bottom plates of C1 and C2 leave the tile on metal 2 and cross the gap to the next tile, where they become its mid and out nodes, so every branch sees the same wiring and the same neighbours. The ring has no ends and carries no dummy units. The trim shunts sit together in the square at the ring's centre, each turned with its branch and fed by short spokes from its tile's crossings.
 
-The trim shunts sit together in the square at the ring's centre, each turned with its branch and fed by short spokes from its tile's crossings. This departs from the plan's row of four shunts with dummies, because a row would give two of the branches longer spokes than the other two. vtrim_i joins the shunts of branches a and c round the bottom on metal 2, vtrim_q those of b and d round the right on metal 4. bp feeds branches a and b, bn branches c and d, on metal 5 outside the arms.
+Each tile carries an arm on its outer side, drawn and turned with it. The tap (out node) leaves the tile straight into the arm's coupling capacitor, and the amplifier stands on the capacitor's upper edge with its gate bar facing the bottom plate, which is its gate. The gate line is therefore about 5 um of metal 3, the same on all four branches by the rotation, with no serpentine. Beside the gate are the neutralization capacitor (2.2 um square, top plate on the gate), the amplifier's half of its pair's tail mirror (10 fingers of w=12) over a substrate tie, and the 343 ohm load above the drain. The gate bias resistor runs down the arm's outer side. Each amplifier is one device of 4 fingers (w=10), so the two devices of a pair (a and c, b and d) stand on opposite sides of the ring.
 
-The amplifiers are below the ring. Each pair is one interdigitated device of 8 fingers (w=10) around a common source, in finger pairs A C C A, so both sides have two double drain strips and the same centroid. Both tail mirrors share one row of 40 fingers (w=12) whose drain strips alternate between the two pairs. The fingers are wide so that the extracted netlist stays small enough to simulate. The four gate lines from the coupling capacitors differ in length (branch b comes round the ring's left side), so branches a, c and d carry open metal 3 serpentines that bring every gate line to the same capacitance.
+Outside the arms, two pairs of tracks run round the block. The neutralization tracks carry each drain half-way round to the opposite amplifier's neutralization capacitor, and the tail tracks join the two tail halves of each pair into one node. In each pair the inner track is on metal 2 and the outer on metal 3, and the two swap at every corner, so each net runs inside along one side and outside along the next, and the four taps and the two tails see the same length and neighbours. Rings for vdd, vss, nbias and gate_bias (metal 2) lie outside the tracks. Each arm reaches the tracks and rings on metal 4 lines drawn straight out from its devices. The gate-bias string and its decoupling capacitor sit above the rings.
 
-Extracted wiring capacitance per net, from `signoff extract` on the drawn cell as committed (fF):
+bp and bn run on metal 5 at 60 um from the centre, between the arms and the tracks: bp feeds tiles a and b round tile b's arm, and bn is its half-turned copy. vtrim_i (shunts a and c) and vtrim_q (b and d) leave the centre on metal 3 spokes, cross the tracks and rings on metal 4, and run round the block on metal 3 outside the rings. The feeds, the trim roads and the gate-bias string are the only parts that break the four-fold symmetry.
+
+Extracted capacitance per net, from `signoff extract` on the drawn cell of commit 671bf9b (fF). The first figure is the net's total. The second leaves out the coupling between the two plates of the net's own MIM capacitors (C1, C2 or the coupling capacitor), which Magic extracts beside each device and which adds about 4 % to it.
 
 | Net | a | b | c | d |
 |---|---|---|---|---|
-| out (tap of the network) | 32.1 | 32.5 | 32.2 | 32.6 |
-| mid | 19.1 | 19.1 | 19.2 | 19.2 |
-| gate of the amplifier | 56.1 | 56.6 | 57.2 | 57.3 |
+| out (tap of the network) | 34.4, 12.1 | 34.5, 12.1 | 34.5, 12.1 | 34.6, 12.2 |
+| mid | 20.0, 12.4 | 20.0, 12.3 | 20.1, 12.5 | 20.1, 12.3 |
+| gate of the amplifier | 28.4, 9.5 | 28.4, 9.5 | 28.4, 9.5 | 28.4, 9.5 |
+
+Of the 9.5 fF on each gate, 7.4 fF is to vss, most of it the coupling capacitor's bottom plate. The gate line itself and the neutralization capacitor's top plate bring about 2 fF, and the lines to the own and the opposite drain 0.6 and 0.9 fF.
 
 | Net | t0 | t90 | t180 | t270 |
 |---|---|---|---|---|
-| tap | 11.8 | 11.9 | 12.7 | 12.6 |
+| tap | 39.2 | 39.6 | 39.3 | 39.5 |
+
+Of each tap, about 20 fF is to vss, most of it the neutralization track, and 12 fF is to its amplifier's source. The tail nodes carry 105.0 fF (tail_ac) and 105.4 fF (tail_bd).
 
 ## Selector
 
