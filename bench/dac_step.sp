@@ -30,7 +30,7 @@ rcm_bottom vcm 0 10k
 ccm vcm 0 2p
 
 xbias vdd 0 ibias pd en active on onb nbias vsel vq_bias
-xdac vdd 0 on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac replica_width=3.8
+xdac vdd 0 on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac
 
 * the two trim shunt gates of each output, and 40 fF for the trim roads, near the extracted polyphase's
 * 30 to 38 fF on each trim net (to ground and to the gate lines)

@@ -32,7 +32,7 @@ xbalun vdd 0 rf_in nbias on bp bn vcm vq_balun
 xdut vdd 0 bp bn nbias on vtrim_i vtrim_q t0 t90 t180 t270 vq_polyphase
 xsel vdd 0 nbias vsel t0 t90 t180 t270 i_data q_data done cal_error en pd rf_out vq_selector
 xdet vdd 0 nbias vsel on t0 t90 t180 t270 clk cmp_en cmp vq_detector
-xdac vdd 0 on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac replica_width=3.8
+xdac vdd 0 on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac
 rload rf_out 0 50
 
 .save v(t0) v(t90) v(t180) v(t270) v(fc_ghz) v(vdd)

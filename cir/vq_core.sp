@@ -6,7 +6,7 @@ xbalun vdd vss rf_in nbias on bp bn vcm vq_balun
 xpoly vdd vss bp bn nbias on vtrim_i vtrim_q t0 t90 t180 t270 vq_polyphase
 xsel vdd vss nbias vsel t0 t90 t180 t270 i_data q_data done cal_error en pd rf_out vq_selector
 xdet vdd vss nbias vsel on t0 t90 t180 t270 clk cmp_en cmp vq_detector
-xdac vdd vss on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac replica_width=3.45
+xdac vdd vss on onb vcm code4 code3 code2 code1 code0 vtrim_i vtrim_q vq_dac
 
 * estimated wire loads between blocks, 0.2 fF/um on metal 3 to 4 over substrate
 * the drawn polyphase and selector bring their own wiring from extraction

@@ -229,7 +229,7 @@ class Shunt:
     the smoothing voltage, in place of the weak-inversion tail.
     """
 
-    beta: np.ndarray = field(default_factory=lambda: np.full(4, 2e-3))
+    beta: np.ndarray = field(default_factory=lambda: np.full(4, 1.8e-3))
     turn_on_v: np.ndarray = field(default_factory=lambda: np.full(4, 1.1))
     smoothing_v: float = 0.07
 

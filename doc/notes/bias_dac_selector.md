@@ -68,7 +68,7 @@ The versions before the one kept were run as `.op` decks of the reference, strin
 
 ## Selector
 
-Four identical pass NMOS (w=6 l=0.15) join the taps' coupling capacitors to one common node, each gate driven by a NOR3 of the two symbol bits and the mute and held by 0.5 pF. With one gate on, the three idle taps sum to minus the selected one at the common node, so they move no phase, and every symbol takes the same path. In a scratch deck with the selector alone (schematic) fed by ideal taps, it added no measurable separation, even with 5 % of second harmonic on the taps. A selected tap still falls by 2.6 to 4 dB against the idle ones under the pass gate and the follower's load (RF chain notes).
+Four identical LVT pass devices (w=6 l=0.15) join the taps' coupling capacitors (0.45 pF) to one common node, each gate driven by a NOR3 of the two symbol bits and the mute and held by 0.5 pF. With one gate on, the three idle taps sum to minus the selected one at the common node, so they move no phase, and every symbol takes the same path. The common node is the top plate of the follower's 1 pF coupling capacitor, reached by four equal spokes. The output follower is an LVT device with its body tied to its source in an isolated p-well, and twelve res_high_po units in parallel (8.7 ohm) set its output impedance. The sizes and the measured steps are in the layout notes (Selector).
 
 ## First circuit: bias, steered-unit DAC and selector
 
