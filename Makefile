@@ -3,7 +3,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout extracted sim modes threshold loop-terms crossings trim-agreement dac-step balun noise model-records datasheet-png test signoff check clean cal-bench cal-reset cal-flow
+.PHONY: all rtl layout extracted sim modes threshold loop-terms crossings trim-agreement dac-step restart balun noise model-records datasheet-png test signoff check clean cal-bench cal-reset cal-flow
 
 all: rtl
 
@@ -118,6 +118,11 @@ trim-agreement: rtl layout extracted
 # the trim dac's step response at ss_cold, outside CI
 dac-step: rtl layout extracted
 	signoff sim bench/outside.toml dac_step --corner ss_cold --samples 0
+
+# the reference and the string after en low and pd high of 2 ns to 5 us at the four corners, outside CI
+restart:
+	signoff sim bench/outside.toml restart --corner $(SIGNOFF_CORNERS) --samples 0 -j 4 --out build/restart
+	@for corner in tt ss_hot ss_cold ff_cold; do echo "$$corner:"; cat build/restart/spec/restart/$$corner/post.log; done
 
 # the balun under the carrier at the four corners, outside CI
 balun: layout extracted

@@ -357,6 +357,12 @@ and R25 to R29 from a review of the plan's changes that followed. No limit was e
      - The wake bench prints each decision's margin and the final tap skew in trim steps. A search
        ending more than one step from the null is a fault to explain. The step cap stays at 1/24.
      - The wake bench's decision margins at every corner; ``phase_error_calibrated``.
+   * - R30
+     - After a short sleep ``ref_drain`` stayed charged and ``xsense`` held the start-up off
+       (668 ns at ss_hot after 200 ns low).
+     - serious
+     - ``ref_drain`` cleared while off, a 3 to 10 uA sense pull-up.
+     - ``reference_restart_en``, ``reference_restart_pd``, ``make restart``.
 
 Where each case stands
 ~~~~~~~~~~~~~~~~~~~~~~

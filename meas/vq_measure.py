@@ -683,6 +683,11 @@ DETECTOR_CODES = (12, 20)
 DETECTOR_AVERAGE_S = 10e-9
 THRESHOLD_COLUMNS = ["clk", "cmp", "detector_p", "detector_n"]
 DAC_STEP_COLUMNS = ["vtrim_i", "vtrim_q", "code4", "vdd"]
+STARTUP_COLUMNS = ["en", "pd", "degeneration", "vdd"]
+STARTUP_TOLERANCE = 0.01
+STARTUP_FINAL_S = 50e-9
+STARTUP_GUARD_S = 2e-9
+RESTART_COLUMNS = STARTUP_COLUMNS + ["vtrim_i", "vtrim_q"]
 # the tree's pole is read between 2 and 4 ns after the code edge; the string's slow recovery
 # from the switches' charge is a few percent of a step and is left in the final value
 DAC_STEP_EARLY_S = 2e-9
@@ -729,6 +734,116 @@ def step_time_constant(time, value, edge, early=DAC_STEP_EARLY_S, late=DAC_STEP_
     return (late - early) / math.log(first / second)
 
 
+def settle_time(time, value, edge, stop, tolerance=STARTUP_TOLERANCE, final=STARTUP_FINAL_S):
+    """From edge to the last time value leaves the band of +-tolerance around its level at stop.
+
+    The level is the mean over the last `final` before stop, over which the record may move by
+    half the band at most.
+    """
+    keep = (time >= edge) & (time <= stop)
+    time, value = time[keep], value[keep]
+    if len(time) < 2 or stop - edge <= final:
+        raise MeasureError("no record between the edge and the end of its window")
+    tail = value[time >= stop - final]
+    level = float(np.mean(tail))
+    band = tolerance * abs(level)
+    if level == 0 or np.ptp(tail) > band / 2:
+        raise MeasureError("the level still moves at the end of its window")
+    outside = np.flatnonzero(np.abs(value - level) > band)
+    if len(outside) == 0:
+        return 0.0
+    index = outside[-1]
+    if index + 1 >= len(time):
+        raise MeasureError("the level leaves its band at the end of its window")
+    bound = level + band if value[index] > level else level - band
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (bound - v0) * (t1 - t0) / (v1 - v0) - edge
+
+
+def all_crossings(time, value, level, rising):
+    """Every time value crosses level in the given direction, linearly interpolated."""
+    above = value > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
+            for i in edges]
+
+
+def wake_starts(table):
+    """Each time the core turns on, as (sleep before it in s, how it slept, edge, end of its window).
+
+    The core is on while en is high and pd low. The first start has no sleep before it; a start that
+    follows en low is of kind "en_low", one that follows pd high with en held is of kind "pd_high".
+    """
+    time = table["time"]
+    level = table_constant(table, "vdd") / 2
+    events = sorted([(t, "en", True) for t in all_crossings(time, table["en"], level, True)] +
+                    [(t, "en", False) for t in all_crossings(time, table["en"], level, False)] +
+                    [(t, "pd", True) for t in all_crossings(time, table["pd"], level, True)] +
+                    [(t, "pd", False) for t in all_crossings(time, table["pd"], level, False)])
+    en = bool(table["en"][0] > level)
+    pd = bool(table["pd"][0] > level)
+    awake = en and not pd
+    if awake:
+        raise MeasureError("the record begins with the core on")
+    starts, asleep_since, kind = [], time[0], "first"
+    for when, pin, high in events:
+        was_awake = awake
+        if pin == "en":
+            en = high
+        else:
+            pd = high
+        awake = en and not pd
+        if awake and not was_awake:
+            sleep = None if kind == "first" else when - asleep_since
+            starts.append([sleep, kind, when, time[-1]])
+        elif was_awake and not awake:
+            starts[-1][3] = when
+            asleep_since = when
+            kind = "en_low" if pin == "en" else "pd_high"
+    if not starts:
+        raise MeasureError("the core never turns on")
+    return [tuple(start) for start in starts]
+
+
+def startup_figures(table):
+    """Start-up of the reference on the first enable, then after en low, then after pd high.
+
+    Each start is read from its edge to the next sleep, and must begin with the reference off.
+    """
+    starts = wake_starts(table)
+    if [kind for _, kind, _, _ in starts] != ["first", "en_low", "pd_high"]:
+        raise MeasureError("the record is not a first enable, then en low, then pd high with en held")
+    time = table["time"]
+    figures = {}
+    names = (("settle_ns", "level_v"), ("restart_en_ns", "restart_en_level_v"), ("restart_pd_ns", "restart_pd_level_v"))
+    for (name, level_name), (_, _, edge, end) in zip(names, starts):
+        stop = end - STARTUP_GUARD_S
+        level = float(np.mean(table["degeneration"][(time >= stop - STARTUP_FINAL_S) & (time <= stop)]))
+        if float(np.interp(edge, time, table["degeneration"])) > level / 2:
+            raise MeasureError(f"the reference was not off before the start read as {name}")
+        figures[name] = settle_time(time, table["degeneration"], edge, stop) * 1e9
+        figures[level_name] = level
+    return figures
+
+
+def restart_figures(table):
+    """Settling of the reference and of the string's differential after each start, and the worst."""
+    time = table["time"]
+    difference = table["vtrim_q"] - table["vtrim_i"]
+    figures = {}
+    for sleep, kind, edge, end in wake_starts(table):
+        name = kind if sleep is None else f"{kind}_{round(sleep * 1e9)}ns"
+        if f"{name}_ref_ns" in figures:
+            raise MeasureError(f"two starts after the same sleep ({name})")
+        stop = end - STARTUP_GUARD_S
+        figures[f"{name}_ref_ns"] = settle_time(time, table["degeneration"], edge, stop) * 1e9
+        figures[f"{name}_trim_ns"] = settle_time(time, difference, edge, stop) * 1e9
+    figures["ref_max_ns"] = max(value for key, value in figures.items() if key.endswith("_ref_ns"))
+    figures["trim_max_ns"] = max(value for key, value in figures.items() if key.endswith("_trim_ns"))
+    return figures
+
+
 def detector_points(folder):
     """(I/Q skew at the taps in degrees, low-pass output in volts) at the end of each code's run."""
     points = []
@@ -759,6 +874,12 @@ def bench_figures(bench, folder):
             figures[f"{name}_tau_ns"] = step_time_constant(table["time"], table[name], edge) * 1e9
         figures["tau_ns"] = max(figures["vtrim_i_tau_ns"], figures["vtrim_q_tau_ns"])
         return figures
+
+    if bench == "startup":
+        return startup_figures(read_table(os.path.join(folder, "startup.dat"), STARTUP_COLUMNS))
+
+    if bench == "restart":
+        return restart_figures(read_table(os.path.join(folder, "restart.dat"), RESTART_COLUMNS))
 
     if bench == "trim_steady":
         return trim_figures(steady_code_skews(folder))
@@ -813,7 +934,8 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "openloop", "trim", "trim_steady", "detector", "threshold", "dac_step"])
+    parser.add_argument("bench", choices=["wake", "openloop", "trim", "trim_steady", "detector", "threshold", "dac_step",
+                                          "startup", "restart"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 

@@ -76,9 +76,12 @@ def startup(args):
         "",
         "* enable and start-up",
         mos("xoff", "pgate", "on", "vdd", "vdd", PFET, 1, 0.15, "holds the mirrors off in power-down"),
-        mos("xpullup", "sense", "onb", "vdd", "vdd", PFET, 0.42, 15, "sub-microamp, only when enabled"),
+        mos("xpullup", "sense", "onb", "vdd", "vdd", PFET, 0.42, args.pullup_length,
+            "3 to 10 ua, so sense rises before a pair left half on after a short sleep can hold it"),
         mos("xsense", "sense", "ref_drain", "vss", "vss", NFET, 8, 0.5, "clears sense once the pair conducts"),
         mos("xclear", "sense", "onb", "vss", "vss", NFET, 0.42, 0.15, "no start-up current in power-down"),
+        mos("xdrain_clear", "ref_drain", "onb", "vss", "vss", NFET, 1, 0.15,
+            "empties the pair's gates while off, or their charge holds sense low at the next enable"),
         mos("xstart", "pgate", "sense", "vss", "vss", NFET, args.start_width, 0.5,
             "to ground and not to the pair, so it can never hold pgate and ref_drain together"),
     ]
@@ -179,6 +182,7 @@ def main(argv=None):
     parser.add_argument("--string-length", type=float, default=2.95)
     parser.add_argument("--replica-units", type=int, default=10)
     parser.add_argument("--start-width", type=float, default=4)
+    parser.add_argument("--pullup-length", type=float, default=2)
     parser.add_argument("--inverter-scale", type=float, default=4)
     parser.add_argument("--switch-width", type=float, default=2)
     parser.add_argument("--switch-length", type=float, default=0.35)

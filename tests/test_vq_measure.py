@@ -732,6 +732,153 @@ def test_missing_or_garbled_dac_step_record_fails(tmp_path):
     assert vm.main(["dac_step", "--dir", str(tmp_path)]) == 1
 
 
+# reference start-up
+
+def reference_start(time, edge, level, tau):
+    # off until the edge, then an exponential rise
+    return np.where(time < edge, 0.0, level * (1 - np.exp(-(time - edge) / tau)))
+
+
+def test_settle_time_reads_a_known_exponential():
+    time = uneven_time(1.2e-6, step=0.5e-9)
+    value = reference_start(time, 100e-9, 0.17, 40e-9)
+    # within 1 % after tau ln(100)
+    assert vm.settle_time(time, value, 100e-9, 1.1e-6) == pytest.approx(40e-9 * math.log(100), rel=0.01)
+
+
+def test_settle_time_counts_an_overshoot():
+    # a jump to 20 % above the level that decays: inside the band after tau ln(20)
+    time = uneven_time(1.2e-6, step=0.5e-9)
+    value = np.where(time < 100e-9, 0.0, 0.17 * (1 + 0.2 * np.exp(-(time - 100e-9) / 30e-9)))
+    assert vm.settle_time(time, value, 100e-9, 1.1e-6) == pytest.approx(30e-9 * math.log(20), rel=0.01)
+
+
+def test_settle_time_of_a_level_that_still_moves_fails():
+    time = uneven_time(1.2e-6, step=0.5e-9)
+    with pytest.raises(vm.MeasureError):
+        vm.settle_time(time, reference_start(time, 100e-9, 0.17, 300e-9), 100e-9, 1.1e-6)
+    with pytest.raises(vm.MeasureError):
+        vm.settle_time(time, np.zeros_like(time), 100e-9, 1.1e-6)
+
+
+def write_startup(path, tau_first, tau_en, tau_pd, level=0.17, pd_first=False):
+    # the bench's sequence: enable at 100 ns, en low 1.3 to 1.5 us, pd high 2.6 to 2.8 us
+    time = uneven_time(3.9e-6, step=0.5e-9)
+    en = np.where((time > 100e-9) & ((time < 1.3e-6) | (time > 1.5e-6)), VDD, 0.0)
+    pd = np.where((time > 2.6e-6) & (time < 2.8e-6), VDD, 0.0)
+    degeneration = np.zeros_like(time)
+    for edge, stop, tau in ((100e-9, 1.3e-6, tau_first), (1.5e-6, 2.6e-6, tau_en), (2.8e-6, 4e-6, tau_pd)):
+        inside = (time >= edge) & (time < stop)
+        degeneration[inside] = reference_start(time[inside], edge, level, tau)
+    if pd_first:
+        en, pd = pd, en
+    columns = [en, pd, degeneration, np.full_like(time, VDD)]
+    np.savetxt(path, np.column_stack([x for column in columns for x in (time, column)]))
+
+
+def test_startup_record_reads_each_start_in_its_place(tmp_path):
+    write_startup(tmp_path / "startup.dat", 30e-9, 60e-9, 45e-9)
+    figures = vm.bench_figures("startup", str(tmp_path))
+    ln100 = math.log(100)
+    assert figures["settle_ns"] == pytest.approx(30 * ln100, rel=0.02)
+    assert figures["restart_en_ns"] == pytest.approx(60 * ln100, rel=0.02)
+    assert figures["restart_pd_ns"] == pytest.approx(45 * ln100, rel=0.02)
+    assert figures["level_v"] == pytest.approx(0.17, rel=1e-3)
+    write_startup(tmp_path / "startup.dat", 60e-9, 30e-9, 45e-9)
+    figures = vm.bench_figures("startup", str(tmp_path))
+    assert figures["settle_ns"] == pytest.approx(60 * ln100, rel=0.02)
+    assert figures["restart_en_ns"] == pytest.approx(30 * ln100, rel=0.02)
+
+
+def test_startup_record_that_never_switches_off_fails(tmp_path):
+    write_startup(tmp_path / "startup.dat", 30e-9, 60e-9, 45e-9)
+    data = np.loadtxt(tmp_path / "startup.dat")
+    data[:, 5] = np.where(data[:, 0] > 100e-9, 0.17, 0.0)
+    np.savetxt(tmp_path / "startup.dat", data)
+    with pytest.raises(vm.MeasureError):
+        vm.bench_figures("startup", str(tmp_path))
+
+
+def test_startup_record_with_swapped_en_and_pd_fails(tmp_path):
+    write_startup(tmp_path / "startup.dat", 30e-9, 60e-9, 45e-9, pd_first=True)
+    with pytest.raises(vm.MeasureError):
+        vm.bench_figures("startup", str(tmp_path))
+
+
+def write_restart(path, sleeps, taus):
+    # first enable at 100 ns, then each (pin, sleep) followed by 1.1 us awake; taus of the reference
+    # and of the string's differential for each start in turn
+    time = uneven_time(100e-9 + 1.1e-6 * (len(sleeps) + 1) + sum(s for _, s in sleeps), step=0.5e-9)
+    en = np.zeros_like(time)
+    pd = np.zeros_like(time)
+    degeneration = np.zeros_like(time)
+    difference = np.zeros_like(time)
+    edge = 100e-9
+    en[time >= edge] = VDD
+    for index, (tau_ref, tau_trim) in enumerate(taus):
+        stop = edge + 1.1e-6
+        awake = (time >= edge) & (time < stop)
+        degeneration[awake] = reference_start(time[awake], edge, 0.17, tau_ref)
+        difference[awake] = reference_start(time[awake], edge, -0.09, tau_trim)
+        if index < len(sleeps):
+            pin, sleep = sleeps[index]
+            asleep = (time >= stop) & (time < stop + sleep)
+            (en if pin == "en" else pd)[asleep] = 0.0 if pin == "en" else VDD
+            edge = stop + sleep
+    vtrim_i = 1.2 - difference / 2
+    vtrim_q = 1.2 + difference / 2
+    columns = [en, pd, degeneration, np.full_like(time, VDD), vtrim_i, vtrim_q]
+    np.savetxt(path, np.column_stack([x for column in columns for x in (time, column)]))
+
+
+def test_restart_record_names_each_sleep_and_reads_its_start(tmp_path):
+    ln100 = math.log(100)
+    write_restart(tmp_path / "restart.dat", [("en", 20e-9), ("pd", 200e-9)],
+                  [(30e-9, 20e-9), (60e-9, 25e-9), (45e-9, 50e-9)])
+    figures = vm.bench_figures("restart", str(tmp_path))
+    assert figures["first_ref_ns"] == pytest.approx(30 * ln100, rel=0.02)
+    assert figures["first_trim_ns"] == pytest.approx(20 * ln100, rel=0.02)
+    assert figures["en_low_20ns_ref_ns"] == pytest.approx(60 * ln100, rel=0.02)
+    assert figures["pd_high_200ns_ref_ns"] == pytest.approx(45 * ln100, rel=0.02)
+    assert figures["pd_high_200ns_trim_ns"] == pytest.approx(50 * ln100, rel=0.02)
+    assert figures["ref_max_ns"] == pytest.approx(60 * ln100, rel=0.02)
+    assert figures["trim_max_ns"] == pytest.approx(50 * ln100, rel=0.02)
+
+
+def test_restart_worst_in_both_orders(tmp_path):
+    ln100 = math.log(100)
+    write_restart(tmp_path / "restart.dat", [("en", 50e-9)], [(80e-9, 20e-9), (30e-9, 40e-9)])
+    figures = vm.bench_figures("restart", str(tmp_path))
+    assert figures["ref_max_ns"] == pytest.approx(80 * ln100, rel=0.02)
+    assert figures["trim_max_ns"] == pytest.approx(40 * ln100, rel=0.02)
+    write_restart(tmp_path / "restart.dat", [("en", 50e-9)], [(30e-9, 40e-9), (80e-9, 20e-9)])
+    figures = vm.bench_figures("restart", str(tmp_path))
+    assert figures["ref_max_ns"] == pytest.approx(80 * ln100, rel=0.02)
+    assert figures["trim_max_ns"] == pytest.approx(40 * ln100, rel=0.02)
+
+
+def test_restart_record_that_begins_awake_or_never_wakes_fails(tmp_path):
+    write_restart(tmp_path / "restart.dat", [("en", 50e-9)], [(30e-9, 20e-9), (30e-9, 20e-9)])
+    data = np.loadtxt(tmp_path / "restart.dat")
+    awake = data.copy()
+    awake[:, 1] = VDD
+    np.savetxt(tmp_path / "restart.dat", awake)
+    with pytest.raises(vm.MeasureError):
+        vm.bench_figures("restart", str(tmp_path))
+    asleep = data.copy()
+    asleep[:, 1] = 0.0
+    np.savetxt(tmp_path / "restart.dat", asleep)
+    with pytest.raises(vm.MeasureError):
+        vm.bench_figures("restart", str(tmp_path))
+
+
+@pytest.mark.parametrize("bench", ["startup", "restart"])
+def test_missing_or_garbled_start_record_fails(tmp_path, bench):
+    assert vm.main([bench, "--dir", str(tmp_path)]) == 1
+    (tmp_path / f"{bench}.dat").write_text("0 1 2\nnot numbers here\n")
+    assert vm.main([bench, "--dir", str(tmp_path)]) == 1
+
+
 # wake search decisions
 
 def test_wake_reads_each_decision(tmp_path):

@@ -52,7 +52,7 @@ The drawn blocks have configurations of their own. In the same `.ci/run`, `signo
 
 The calibration model (Calibration model notes) is fitted at each corner by the model bench to its own runs on transistors (a 32-code trim sweep, the detector's transfer and a `.noise` estimate of the comparator), predicts where the search ends, and is compared with one search on transistors from the settled operating point. It ends on the transistor search's code at every corner. On commit 51598fe, which compares the calibrated phase error at the taps (the largest spacing error, so the taps' opposite-symbol separations count), the model bench reads an agreement of 0.37 to 0.77 deg; the sign-off run of commit 41b1754 compared the I/Q skews and read 0.03 to 0.09 deg, and its planted fault (a detector low-pass resistor drawn a decade long) failed `model_agreement` at three corners (13.3 deg at tt). `make model-records` runs the model over 1000 mismatch seeds and 10,000 random symbols per corner (`doc/model/records.json`), `make noise` runs the noise deck alone at the four corners, and the datasheet collects the electrical figures of this run with the model's records and plots (`scripts/datasheet_plots.py`, `scripts/layout_png.py`). The pd bench simulates the synthesised logic as the kit's standard cells on a supply of its own (0.20 to 0.33 uA of the power-down current) and prints OpenSTA's leakage of the same netlist apart (0.57 uA at the kit's ff, 100 C, 1.95 V corner).
 
-Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The first balun's loop error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, 36 runs outside CI on commit 7455b90, where the output power and the detector gain miss at the four hot crossings and the trim rows hold) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make balun` runs the balun under the carrier at the four corners and prints bp and bn, their second harmonic, balance and headroom margins (RF chain notes, LVT balun). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
+Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The first balun's loop error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, 36 runs outside CI on commit 7455b90, where the output power and the detector gain miss at the four hot crossings and the trim rows hold) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make restart` reads the trim reference and the string after sleeps of 2 ns to 5 us by `en` and by `pd` at the four corners. `make balun` runs the balun under the carrier at the four corners and prints bp and bn, their second harmonic, balance and headroom margins (RF chain notes, LVT balun). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
 
 A wake run is 1.31 us of transient at a 17.1 ps step cap (1/(24 fc), ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). Joining each drawn transistor's fingers and the DAC reference's units brought the wake deck from 433 to 326 transistors (336 with the strong-inversion reference), and the detector bench no longer runs the comparator's threshold, which no row reads. The `.ci/run` on commit bd0c429, in a clean clone with an empty HOME, took 4908 s of wall time (82 minutes) and 451 CPU minutes on this machine's 8 cores, against 5835 s and 619 CPU minutes, and 9060 s and 847 CPU minutes, for the circuit finger by finger in two earlier runs on other hosts of the same kind, and against the 40 minutes aimed at. Its wake runs took 14 to 16 minutes with eight sharing the cores, the bench's time-out being 60 minutes. Most of the wall time is wake runs, and the last 30 minutes leave most cores idle: the two band-edge wake runs start after every other bench, and the planted comparator fault reruns a wake run alone. The polyphase and selector configurations, four minutes after the models configuration in that run, now run beside it on two cores. The models configuration ended SIGNOFF FAIL in that run, on the calibrated phase error, which the terminated balun has since mended. The `.ci/run` on commit 081eed4, in a clean clone with an empty HOME, took 3136 s of wall time (52 minutes) and 298 CPU minutes on this machine, with one scratch wake run beside it for part of the time. The `.ci/run` on commit 3536557, which adds the model bench at four corners, its fault at four more and the logic's transistors in the pd bench, took 1820 s of wall time (30 minutes) and 179 CPU minutes in a clean clone with an empty HOME, with nothing else running: its wake runs took 3.7 to 5.5 minutes each with the cores shared, the model bench about 4.5 CPU minutes a corner and the pd bench about 5.4. The modulator configuration ended SIGNOFF OPEN (spec 19 of 21, both failures on the pending list; faults 3 of 3 caught, 457 s), and the polyphase (8.92 deg at ss_hot) and the selector (-14.4 dB at ff_cold) SIGNOFF PASS. The `.ci/run` on commit 41b1754 took 1800 s of wall time and 171 CPU minutes in the same way (faults 3 of 3 caught, 486 s; modulator SIGNOFF OPEN with spec 19 of 21 and both failures on the pending list; polyphase and selector SIGNOFF PASS). The host's speed is not the same from session to session, so the wall times of earlier runs do not compare one to one.
 
@@ -95,7 +95,7 @@ Tools that must be on the machine: `signoff` (the sign-off command, which runs e
 | 0 | 0 | idle: analog off, logic clocked and waiting |
 | 0 | 1 | wake-up, search, then transmit |
 
-The analog core is on while `pd` is low and either `en` or its synchronised copy `active` is high. `en` low clears the enable synchroniser asynchronously, so even a glitch between clock edges drops `active`. The code then returns to 10000, the counter and `done` clear, and the next high level of `en` starts a new calibration. The `done` pin is the done flag gated by `active`, so it falls with `en` and rises only after the new search. The selector is unmuted by `done & !cal_error & en & !pd` inside the analog core.
+The analog core is on while `pd` is low and either `en` or its synchronised copy `active` is high. `en` low clears the enable synchroniser asynchronously, so even a glitch between clock edges drops `active`. The code then returns to 10000, the counter and `done` clear, and the next high level of `en` starts a new calibration. A `pd` pulse with `en` held high does the same when `pd` falls. The trim DAC empties its reference's start-up nodes while the core is off, so after a sleep of any length the reference starts as it does on the first enable: within 204 ns after 200 ns of `en` low or `pd` high at every corner with mismatch, and within 221 ns after sleeps of 2 ns to 5 us without mismatch (`make restart`), before the search sets its first trial bit ten clock cycles after `en` (schematic runs, Bias, trim DAC and selector notes, Start-up). The `done` pin is the done flag gated by `active`, so it falls with `en` and rises only after the new search. The selector is unmuted by `done & !cal_error & en & !pd` inside the analog core.
 
 Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the bias, the reference and the coupling capacitors with the code at 10000, and three per bit for the five bits (trial bit, two cycles of settling, decision). The StrongARM evaluates while `clk` is high, and the logic samples its latched decision at the next rising edge. `cmp` high means that t90 leads t0 by more than 90 degrees, which a higher code corrects, so the search keeps a trial bit on `cmp` high.
 
@@ -107,7 +107,7 @@ Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the
 | `layout/` | klayout.db scripts of the drawn blocks, `vq_polyphase.py` and `vq_selector.py`, and their shape library `vq_layout.py` |
 | `rtl/vq_cal.sv` | calibration logic, with the kit's clock-gate cell |
 | `tb/` | self-checking logic bench around a detector model, and the reset test |
-| `bench/` | ngspice benches of the sign-off rows, the model bench's trim and search decks (`model_trim.sp`, `model_search.sp`), the balun under the carrier (`balun.sp`, outside CI), `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim, DAC step and noise benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells, code steps and the trim and detector decks' shared circuits |
+| `bench/` | ngspice benches of the sign-off rows, the model bench's trim and search decks (`model_trim.sp`, `model_search.sp`), the balun under the carrier (`balun.sp`, outside CI), `bench/threshold.sp` (the comparator's threshold in the loop, outside CI), `bench/crossings.toml` for `make crossings`, `bench/outside.toml` for the steady-state trim, DAC step, restart (`restart.sp`) and noise benches run outside CI, and `bench/lib/` with the logic's d_cosim link, output cells, code steps and the trim and detector decks' shared circuits |
 | `meas/` | `vq_measure.py`: phase, amplitude, power, ready time, the level table and the search's decisions from the benches' transients; `vq_balun.py`: the balun bench's level, second harmonic, balance and headroom margins |
 | `scripts/` | the logic's stock OpenROAD flow, `gate_netlist_spice.py`, which writes the synthesised logic as the kit's standard cells for the pd bench, `sta_leakage.py`, which reads the logic's leakage from OpenSTA, the DAC netlist generator, `merge_fingers.py`, which joins the parallel fingers of Magic's extraction (`make extracted`, into `build/merged/`, the netlists that every configuration simulates), and the datasheet's plot scripts (`datasheet_plots.py`, `layout_png.py`) |
 | `flow/` | the flow's configuration and constraints |

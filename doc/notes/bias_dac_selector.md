@@ -12,12 +12,36 @@ Figures from `signoff sim CONFIG BENCH --corner C --samples 3`, with the DAC, th
 |---|---|---|---|---|
 | trim authority, smaller side, deg (trim) | 9.95 to 10.02 | 8.71 to 8.77 | 8.53 to 8.67 | 10.59 to 10.64 |
 | largest trim step, deg (trim) | 0.75 | 0.77 to 0.78 | 0.85 to 0.86 | 0.82 to 0.83 |
-| reference settling from en, ns (startup) | 153 to 158 | 170 to 173 | 198 to 205 | 143 to 148 |
 | power-down current at 105 C, 1.98 V, uA (pd, no mismatch) | | | | 4.60, 0.33 of it the logic's |
 
 At ss, 105 C, 1.62 V with res and cap low, the trim bench without mismatch in the same configuration (`rows/trim_rc_low_head_balun`) reads an authority of 8.41 degrees and a largest step of 0.69 degrees, against 7.0 degrees for the reference in weak inversion. At ss_cold the authority toward code 31 (8.53 to 8.67 degrees) is the smaller side, against 9.42 to 9.52 toward code 0, because the Q shunt's gate then sits within a few steps of its threshold.
 
 The trim bench steps the code from 0 to 31 in one transient, 8 ns a code after a 40 ns lead, and reads the tap skew over the last 4 ns of each dwell.
+
+### Start-up
+
+While `on` is low, `xoff` holds pgate at the supply, and `xclear` and `xdrain_clear` hold `sense` and `ref_drain` at ground, so the reference sleeps in its zero-current state however long or short the sleep is. When `on` rises, `xpullup` (w=0.42 l=2, 3.2 to 10 uA at the four corners) lifts `sense`, and `xstart` pulls pgate down until the pair conducts and `xsense`, whose gate is `ref_drain`, clears `sense` again. At the operating point `sense` sits 2 to 5 mV above ground (scratch runs of the restart deck without mismatch), so `xstart` is off.
+
+The startup bench enables the reference from power-down, then holds `en` low for 200 ns, then holds `pd` high for 200 ns with `en` high, and reads the `degeneration` node to within 1 % of its settled level after each start (`reference_startup`, `reference_restart_en` and `reference_restart_pd`). Figures in ns from `signoff sim signoff/modulator.toml startup` with the three samples, schematic:
+
+| Start | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| first enable | 146 to 151 | 142 to 147 | 163 to 171 | 140 to 144 |
+| en high again after 200 ns low | 164 to 170 | 176 to 182 | 195 to 204 | 149 to 153 |
+| pd low again after 200 ns high | 164 to 170 | 176 to 182 | 195 to 204 | 149 to 153 |
+
+A later start takes up to 33 ns longer than the first, because the string's hold capacitors still carry the last wake-up's charge and the feed couples the string's settling into pgate. With the feed's drain on a fixed 1.5 V (scratch deck, ss_cold, sample 1) the first start and the start after 200 ns of `en` low read 189 and 191 ns.
+
+`make restart` runs `bench/restart.sp` without mismatch at the four corners, with the code held at 24. It puts the core to sleep for 2, 5, 10, 20, 50, 100, 200, 500, 1000 and 5000 ns, first with `en` low and then with `pd` high, and reads the reference and the string's differential (vtrim_q minus vtrim_i) to within 1 % after each start. Figures in ns, schematic:
+
+| Start | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| first enable, reference | 156 | 138 | 177 | 134 |
+| first enable, string | 122 | 136 | 152 | 203 |
+| after every sleep, reference | 154 to 172 | 155 to 221 | 189 to 202 | 151 to 164 |
+| after every sleep, string | 121 to 133 | 94 to 146 | 179 to 201 | 218 to 232 |
+
+The slowest start is at ss_hot after a 2 ns sleep of either pin (221 ns).
 
 ### Tracking reference
 
@@ -64,6 +88,9 @@ The versions before the one kept were run as `.op` decks of the reference, strin
 | Standard PMOS trees of w=2 and w=4 at ss_cold | Low I codes moved only 3 to 5 mV per code within the dwell | Almost no overdrive for a PMOS passing about 1.0 V at 1.62 V and -40 C | Low-threshold PMOS |
 | Strong start-up device from pgate to ref_drain | The reference stuck near 3 uA at ss_cold | The device held the two nodes together, so the sense transistor never released it | Start-up device to ground |
 | Weak start-up device to ground | Settling 361 to 367 ns at tt | It took about 200 ns to pull the large pgate node down | Wider start-up device |
+| Start-up sensed on `ref_drain` with a pull-up of w=0.42 l=15 (0.4 to 1.3 uA) | After 200 ns of `en` low or `pd` high the reference took 322 to 343 ns at tt, 630 to 668 at ss_hot and 551 to 594 at ss_cold (startup bench, samples). Over sleeps of 10 to 500 ns it took up to 846 ns (restart bench, ss_cold, 20 ns of `pd` high) | `ref_drain` floated when `on` fell and decayed only through the diode stack (0.53 V 200 ns after `en` fell at ss_hot), so at the next enable `xsense` held `sense` low and the kick waited for `ref_drain` to fall to about 0.45 V | `xdrain_clear` empties `ref_drain` while `on` is low |
+| `xdrain_clear` with the same pull-up | A 5 ns sleep gave 349 to 350 ns at ss_hot and a 2 ns sleep 300 to 306 ns at ss_cold (restart bench) | `ref_drain` empties in a few ns while pgate rises far more slowly, so the half-on mirror recharged `ref_drain` before the weak pull-up could lift `sense`, and the loop climbed back from a low current by itself | Pull-up of w=0.42 l=2 |
+| Pull-up of l=2 without `xdrain_clear` | Sleeps of 10 and 20 ns gave 326 to 494 ns at tt, ss_hot and ss_cold (restart bench) | Not probed. A sleep that short leaves charge on `ref_drain`, which is what the clear removes | Both changes |
 | Trim bench run to the lead plus 32 dwells | Every sample failed with a code held twice | The code sources wrap round to 0 | Run ends 0.5 ns after the last dwell |
 
 ## Selector
