@@ -368,7 +368,8 @@ Where each case stands
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the sign-off run in the ``.ci/run`` of commit 41b1754 (polyphase and
-selector extracted, other blocks schematic) and from the runs that the design notes name.
+selector extracted, other blocks schematic) and from the runs that the design notes name, except
+those of R24 and R27, which come from the sign-off run of commit fd5eb93.
 
 .. list-table::
    :header-rows: 1
@@ -377,14 +378,12 @@ selector extracted, other blocks schematic) and from the runs that the design no
    * - Id
      - Status
    * - R24
-     - Open. The openloop bench prints the level table at every corner and sample and at the
-       crossings. With the LVT balun the output reads -17.29 dBm at ss_hot and -15.72 dBm at tt,
-       and the detector gain 2.71 mV/deg at ss_hot. At ss_hot the pair gates still sit 11.8 dB
-       below bp and bn, the selected tap 2.4 dB below the idle taps, the follower gate 3.1 dB below
-       the selected tap and rf_out 8.2 dB below the follower gate. The polyphase redrawn with each
-       amplifier beside its branch, the neutralized pairs, the scaled network and the selector and
-       output follower of the plan are not built. ``output_power`` and ``detector_gain`` stand in
-       ``signoff/pending``.
+     - Built. The polyphase is drawn with each amplifier beside its branch and neutralized pairs,
+       and the selector with LVT pass gates and a body-tied LVT output follower. The output reads
+       -13.84 dBm at ss_hot and -11.95 dBm at tt, and the detector gain 3.63 mV/deg at ss_hot, so
+       ``output_power`` and ``detector_gain`` are met. At ss_hot the openloop bench's level table
+       reads bp and bn at 260 to 272 mV, the pair gates at 94 to 110 mV, the selected tap at 207 to
+       214 mV and rf_out at 66 to 69 mV.
    * - R25
      - Built in part. vcm comes from a resistor to ground carrying the string's current and 50 uA
        from a mirror, 0.20 to 0.28 V over the corners (balun bench). Because the string's current
@@ -399,8 +398,8 @@ selector extracted, other blocks schematic) and from the runs that the design no
        ss_cold. ``trim_authority`` reads 8.35 degrees at worst and ``trim_step`` 0.85 degrees, both
        met, and the trim bench at that crossing reads 9.25 degrees where it read 7.0.
    * - R27
-     - Open. The network is not scaled yet. Active power reads 34.2 mW at tt with the followers at
-       2 mA, within the 35 mW budget.
+     - Built in part. The network is scaled by 1.1 in impedance, not 1.4, with the balun followers
+       at 2.2 mA. Active power reads 34.9 mW at tt, within the 35 mW budget.
    * - R28
      - Built in part. The followers are LVT with their bodies tied to their sources, and the balun
        bench (``make balun``) prints both headroom margins. At ss_hot bp and bn reach 265 to 272 mV,

@@ -13,50 +13,52 @@ vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, har
  clk, en, pd, i_data, q_data                                         search, done, cal_error
 ```
 
-`vq_polyphase` (with its amplifiers) and `vq_selector` are drawn by klayout.db scripts under `layout/`, pass DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only) in every bench. The other blocks are schematics with junction areas, and the wiring between blocks is an estimate in `cir/vq_core.sp`. Rows not met are listed in `signoff/pending` with their reasons.
+`vq_polyphase` (with its amplifiers) and `vq_selector` are drawn by klayout.db scripts under `layout/`, pass DRC and LVS in their own configurations, and are simulated from their extracted netlists (capacitance only) in every bench. The other blocks are schematics with junction areas, and the wiring between blocks is an estimate in `cir/vq_core.sp`. Open items and parts not built yet are listed in `signoff/pending` with their reasons.
 
 ## Results
 
-Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/run` on this machine (commit 41b1754), with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only, each transistor's fingers joined) and the other blocks, the logic's cells included, as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them.
+Every figure below is from the `signoff run signoff/modulator.toml` of one `.ci/run` on this machine (commit fd5eb93, in a clean clone with an empty HOME), with `vq_polyphase` and `vq_selector` simulated from their extracted layouts (capacitance only, each transistor's fingers joined) and the other blocks, the logic's cells included, as schematics with junction areas. Signoff's own table calls these figures "on the schematic", because not every cell is drawn. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with three fixed-seed mismatch samples where a row asks for them. The configuration ended in SIGNOFF PASS, with every row met and the three planted faults caught.
 
 | Row | Limit | Result, worst case | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Phase error after calibration, with mismatch | at most 5 deg | 1.41 deg | ff_cold, mismatch sample 2 | wake | met |
-| Phase error with the code held at 10000 (reported beside it) | | 4.35 deg | tt, mismatch sample 3 | openloop | stretch |
-| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 0.93 deg | tt, 2.48 GHz | wake | stretch, met |
-| Phase error at typical, with mismatch | at most 2 deg | 1.29 deg | tt, mismatch sample 1 | wake | stretch, met |
-| Amplitude imbalance | at most 1.5 dB | 0.80 dB | tt | wake | met |
-| Output power, smallest symbol | at least -15 dBm | -17.29 dBm (-15.72 at tt, -12.73 at ff_cold) | ss_hot | wake | open |
-| S22 at 2.44 GHz, worst symbol | at most -10 dB | -14.62 dB | ff_cold | s22 | met |
-| Enable to done, output within 1 dB | at most 1.2 us | 1.001 us | ss_cold | wake | met |
-| Active power, typical | at most 36 mW | 34.2 mW | tt | wake | met |
+| Phase error after calibration, with mismatch | at most 5 deg | 1.68 deg | ss_hot, mismatch sample 2 | wake | met |
+| Phase error with the code held at 10000 (reported beside it) | | 4.94 deg | ss_hot, mismatch sample 3 | openloop | stretch |
+| Phase error at 2.40 and 2.48 GHz, typical corner | at most 3 deg | 0.73 deg | tt, 2.40 GHz | wake | stretch, met |
+| Phase error at typical, with mismatch | at most 2 deg | 1.20 deg | tt, mismatch sample 2 | wake | stretch, met |
+| Amplitude imbalance | at most 1.5 dB | 0.63 dB | ss_hot | wake | met |
+| Output power, smallest symbol | at least -15 dBm | -13.84 dBm (-11.95 at tt, -9.60 at ss_cold) | ss_hot | wake | met |
+| S22 at 2.44 GHz, worst symbol | at most -10 dB | -15.23 dB | ff_cold | s22 | met |
+| Enable to done, output within 1 dB | at most 1.2 us | 1.000 us | ss_cold | wake | met |
+| Active power, typical | at most 36 mW | 34.9 mW | tt | wake | met |
 | Power-down current, 105 C, 1.98 V, the logic as the kit's cells | at most 5 uA | 4.60 uA (0.33 of it the logic's) | ff process | pd | met |
-| Logic off its reset levels in power-down (project row) | 0 | 0 | ff process, 105 C, 1.98 V, `signoff sim` on commit 51598fe | pd | met |
-| Trim authority, each way from 10000 | at least 8 deg | 8.35 deg | ss_cold, mismatch sample 1 | trim | met |
-| Largest trim step | at most 1 deg | 0.85 deg | ss_cold, mismatch sample 2 | trim | met |
-| Detector gain | at least 3 mV/deg | 2.71 mV/deg (2.79 at tt) | ss_hot | detector | open |
-| Detector null at the taps (project row) | at most 0.5 deg | 0.32 deg | tt, mismatch sample 1 | detector | met |
+| Logic off its reset levels in power-down (project row) | 0 | 0 | every process, 105 C, 1.98 V | pd | met |
+| Trim authority, each way from 10000 | at least 8 deg | 8.62 deg | ss_cold, mismatch sample 3 | trim | met |
+| Largest trim step | at most 1 deg | 0.91 deg | ss_cold, mismatch sample 2 | trim | met |
+| Detector gain | at least 3 mV/deg | 3.63 mV/deg (3.76 at tt) | ss_hot | detector | met |
+| Detector null at the taps (project row) | at most 0.5 deg | 0.39 deg | ss_hot, mismatch sample 2 | detector | met |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.50 mV | tt | offset | met |
 | Calibrates and sends all four symbols | 1 | 1 at every corner and sample | | wake | met |
-| Reference start-up from en, with mismatch | at most 320 ns | 205 ns | ss_cold, mismatch sample 1 | startup | met |
-| Model against transistors, calibrated phase error | at most 1.5 deg | 0.77 deg (0.09 in this run, on the I/Q skew) | tt, model bench on commit 51598fe | model | met |
+| Reference start-up from en, with mismatch | at most 320 ns | 171 ns | ss_cold, mismatch sample 1 | startup | met |
+| Reference start-up after en low for 200 ns, with mismatch (project row) | at most 320 ns | 204 ns | ss_cold, mismatch sample 1 | startup | met |
+| Reference start-up after pd high for 200 ns, en held, with mismatch (project row) | at most 320 ns | 204 ns | ss_cold, mismatch sample 1 | startup | met |
+| Model against transistors, calibrated phase error | at most 1.5 deg | 0.58 deg | ss_cold | model | met |
 | Logic bench failures | 0 | 0 | | cal_bench | met |
 | Unknown outputs after reset | 0 | 0 | | cal_reset | met |
 | Routing violations of the logic | 0 | 0 | | cal_flow | met |
 | Slack, slow and fast corners, 5 % derate | at least 0 ns | 0.239 and 0.091 ns | | cal_flow | met |
-| Area of vq_polyphase and of vq_selector | | 29313 and 24245 um2 | bounding boxes | lvs | printed |
+| Area of vq_polyphase and of vq_selector | | 33296 and 25224 um2 | bounding boxes | lvs | printed |
 
-The balun's followers are LVT devices with their bodies tied to their sources, at 2 mA each, their tails fed from nbias through an RC filter that keeps the carrier off the shared bias, and vcm comes from a resistor to ground (RF chain notes, LVT balun). Against the terminated balun's sign-off run on commit 3536557, the output power rose from -19.92 to -17.29 dBm at ss_hot and from -17.56 to -15.72 dBm at tt, the detector gain from 1.94 to 2.71 mV/deg at ss_hot, and the active power from 32.4 to 34.2 mW at tt, while the opposite-symbol separations at rf_out stay within 1.4 deg of 180 (openloop bench, CI's samples). The trim DAC's reference runs in strong inversion, so its step tracks the polyphase resistance (Bias, trim DAC and selector notes, Tracking reference): the trim authority at ss, 105 C, 1.62 V with res and cap low rose from 7.0 to 9.25 deg (trim bench, no mismatch), the largest step at every corner fell to 0.85 deg, and the start-up to 205 ns, while the smallest authority at the sign-off corners fell from 8.92 to 8.35 deg. The openloop bench prints the level table of the signal path (bp and bn with their second harmonic, the network outputs, the pair gates, idle and selected taps, follower gate and rf_out), and the wake bench each of the search's decisions with its margin and the final tap skew in trim steps. Output power and detector gain stay open in `signoff/pending` with the level table as their analysis.
+The level at the taps and at the output comes from the drawn blocks (layout notes, Polyphase and Selector). In `vq_polyphase` each amplifier stands in its branch's arm beside its coupling capacitor, so the four gate lines are short and equal by the rotation, each pair is neutralized from each gate to the opposite drain, and the network is scaled down by 1.1 in impedance with the balun followers at 2.2 mA. In `vq_selector` the common node is a star on the top plate of the follower's coupling capacitor, the pass gates are LVT, and the output follower is an LVT device with its body tied to its source in an isolated p-well, with a series resistor of 8.7 ohm. In this run the smallest symbol reads -13.84 dBm at ss_hot and -11.95 dBm at tt, the detector gain 3.63 mV/deg at ss_hot, and the active power 34.9 mW at tt. At ss_hot the openloop bench's level table over the three samples reads bp and bn at 260 to 272 mV, the pair gates at 94 to 110 mV, the idle taps at 265 to 279 mV, the selected tap at 207 to 214 mV, the follower gate at 149 to 154 mV and rf_out at 66 to 69 mV. The trim reference's start-up nodes are emptied while the core is off, so every enable starts it as the first one does (Modes).
 
-The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.4 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone, fed by the balun and loaded by the selector and detector) in SIGNOFF PASS with 8.45 deg at ss_cold, extracted.
+The drawn blocks have configurations of their own. In the same `.ci/run`, `signoff run signoff/selector.toml` (S22 of the selector alone, extracted, and the layout fault caught by LVS) ended in SIGNOFF PASS with -14.77 dB at ff_cold, and `signoff run signoff/polyphase.toml` (trim authority of the polyphase alone) in SIGNOFF PASS with 8.51 deg at ss_cold.
 
-The calibration model (Calibration model notes) is fitted at each corner by the model bench to its own runs on transistors (a 32-code trim sweep, the detector's transfer and a `.noise` estimate of the comparator), predicts where the search ends, and is compared with one search on transistors from the settled operating point. It ends on the transistor search's code at every corner. On commit 51598fe, which compares the calibrated phase error at the taps (the largest spacing error, so the taps' opposite-symbol separations count), the model bench reads an agreement of 0.37 to 0.77 deg; the sign-off run of commit 41b1754 compared the I/Q skews and read 0.03 to 0.09 deg, and its planted fault (a detector low-pass resistor drawn a decade long) failed `model_agreement` at three corners (13.3 deg at tt). `make model-records` runs the model over 1000 mismatch seeds and 10,000 random symbols per corner (`doc/model/records.json`), `make noise` runs the noise deck alone at the four corners, and the datasheet collects the electrical figures of this run with the model's records and plots (`scripts/datasheet_plots.py`, `scripts/layout_png.py`). The pd bench simulates the synthesised logic as the kit's standard cells on a supply of its own (0.20 to 0.33 uA of the power-down current) and prints OpenSTA's leakage of the same netlist apart (0.57 uA at the kit's ff, 100 C, 1.95 V corner).
+The calibration model (Calibration model notes) is fitted at each corner by the model bench to its own runs on transistors (a 32-code trim sweep, the detector's transfer and a `.noise` estimate of the comparator), predicts where the search ends, and is compared with one search on transistors from the settled operating point. In this run it compares the calibrated phase error at the taps (the largest spacing error, so the taps' opposite-symbol separations count) and reads an agreement of 0.20 to 0.58 deg. The model ends on the transistor search's code at tt, ss_hot and ff_cold, and one code above it at ss_cold (10 against 9). Its planted fault (a detector low-pass resistor drawn a decade long) failed `model_agreement` at all four corners (3.96 to 9.48 deg). `make model-records` runs the model over 1000 mismatch seeds and 10,000 random symbols per corner (`doc/model/records.json`, run on commit fd5eb93), `make noise` runs the noise deck alone at the four corners, and the datasheet collects the electrical figures of this run with the model's records and plots (`scripts/datasheet_plots.py`, `scripts/layout_png.py`). The pd bench simulates the synthesised logic as the kit's standard cells on a supply of its own (0.20 to 0.33 uA of the power-down current) and prints OpenSTA's leakage of the same netlist apart (0.57 uA at the kit's ff, 100 C, 1.95 V corner).
 
-Open rows and parts not built yet are listed with their reasons in `signoff/pending`. The first balun's loop error terms per corner are in the integration notes, with the crossings of the specification's ranges (`make crossings`, 36 runs outside CI on commit 7455b90, where the output power and the detector gain miss at the four hot crossings and the trim rows hold) and the comparison of the stepping trim bench with a steady-state one at tt (`make trim-agreement`). `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make restart` reads the trim reference and the string after sleeps of 2 ns to 5 us by `en` and by `pd` at the four corners. `make balun` runs the balun under the carrier at the four corners and prints bp and bn, their second harmonic, balance and headroom margins (RF chain notes, LVT balun). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
+Open items and parts not built yet are listed with their reasons in `signoff/pending`. The loop's error terms per corner in the integration notes are the first balun's, from commit bd0c429, and are not tabulated for the present circuit (`make loop-terms` prints them from a sign-off run's folders and `make threshold`). The crossings of the specification's ranges (`make crossings`) were last run on commit 7455b90, before the polyphase and selector were redrawn, and are not rerun on the present circuit (`signoff/pending`, crossings). The stepping trim bench is compared with a steady-state one at tt by `make trim-agreement`. `make dac-step` reads the trim DAC's step response at ss_cold (bias, DAC and selector notes). `make restart` reads the trim reference and the string after sleeps of 2 ns to 5 us by `en` and by `pd` at the four corners. `make balun` runs the balun under the carrier at the four corners and prints bp and bn, their second harmonic, balance and headroom margins (RF chain notes, LVT balun). `make threshold` runs the detector's gain runs followed by the comparator's threshold in the loop at the four corners, without mismatch and with CI's three samples; no row reads that threshold, so CI leaves it out.
 
-A wake run is 1.31 us of transient at a 17.1 ps step cap (1/(24 fc), ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). Joining each drawn transistor's fingers and the DAC reference's units brought the wake deck from 433 to 326 transistors (336 with the strong-inversion reference), and the detector bench no longer runs the comparator's threshold, which no row reads. The `.ci/run` on commit bd0c429, in a clean clone with an empty HOME, took 4908 s of wall time (82 minutes) and 451 CPU minutes on this machine's 8 cores, against 5835 s and 619 CPU minutes, and 9060 s and 847 CPU minutes, for the circuit finger by finger in two earlier runs on other hosts of the same kind, and against the 40 minutes aimed at. Its wake runs took 14 to 16 minutes with eight sharing the cores, the bench's time-out being 60 minutes. Most of the wall time is wake runs, and the last 30 minutes leave most cores idle: the two band-edge wake runs start after every other bench, and the planted comparator fault reruns a wake run alone. The polyphase and selector configurations, four minutes after the models configuration in that run, now run beside it on two cores. The models configuration ended SIGNOFF FAIL in that run, on the calibrated phase error, which the terminated balun has since mended. The `.ci/run` on commit 081eed4, in a clean clone with an empty HOME, took 3136 s of wall time (52 minutes) and 298 CPU minutes on this machine, with one scratch wake run beside it for part of the time. The `.ci/run` on commit 3536557, which adds the model bench at four corners, its fault at four more and the logic's transistors in the pd bench, took 1820 s of wall time (30 minutes) and 179 CPU minutes in a clean clone with an empty HOME, with nothing else running: its wake runs took 3.7 to 5.5 minutes each with the cores shared, the model bench about 4.5 CPU minutes a corner and the pd bench about 5.4. The modulator configuration ended SIGNOFF OPEN (spec 19 of 21, both failures on the pending list; faults 3 of 3 caught, 457 s), and the polyphase (8.92 deg at ss_hot) and the selector (-14.4 dB at ff_cold) SIGNOFF PASS. The `.ci/run` on commit 41b1754 took 1800 s of wall time and 171 CPU minutes in the same way (faults 3 of 3 caught, 486 s; modulator SIGNOFF OPEN with spec 19 of 21 and both failures on the pending list; polyphase and selector SIGNOFF PASS). The host's speed is not the same from session to session, so the wall times of earlier runs do not compare one to one.
+A wake run is 1.31 us of transient at a 17.1 ps step cap (1/(24 fc), ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). The `.ci/run` on commit fd5eb93 took 1815 s of wall time and 170 CPU minutes on this machine's 8 cores, with `make model-records` running beside it for its first ten minutes (modulator spec 1187 s and faults 476 s, polyphase and selector beside it on two cores). The host's speed is not the same from session to session, so wall times of runs in different sessions do not compare one to one.
 
-The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results, in `doc/modes.md`, are from the present circuit on commit 7455b90: every restart lands on code 21, the code of the undisturbed search. The search without a carrier ends mid-scale with `cal_error` low, which is open.
+The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results, in `doc/modes.md`, are from commit 7455b90, before the polyphase, the selector and the trim reference's start-up were changed, and were not rerun on the present circuit: every restart landed on code 21, the code of the undisturbed search. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
 ## Using it
 
@@ -67,7 +69,7 @@ Two commands do everything on a fresh machine with the tools listed below:
 | `make sim` | builds the logic and runs the wake bench at tt without mismatch (search in the loop, then the four symbols), with its two band-edge runs, and prints the figures |
 | `make check` | runs the pytest tests, builds the logic and the layouts, extracts the drawn blocks and joins their fingers, runs `signoff run` on every configuration in `signoff/` (the modulator, the polyphase and the selector), then prints `signoff/pending` |
 
-`make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the modulator configuration.
+`make check` is the project's test command and the one CI runs. Its last sign-off line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Tools that must be on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges each figure against the locked limits), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the klayout module (`$PYTHON_EXE`, for `make layout`), Magic and Netgen (used by `signoff` for DRC, LVS and extraction), and the SKY130 kit under `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib, klayout) are installed by `.ci/run`.
 

@@ -65,37 +65,39 @@ The comparator evaluates while `clk` is high and the logic takes its latched dec
 
 ## Electrical characteristics
 
-Every figure below is from one sign-off run, `signoff run signoff/modulator.toml` in the `.ci/run` of commit 41b1754 on a clean clone (`doc/datasheet/values.csv` is that run's table of figures), unless a row names another run. `vq_polyphase` and `vq_selector` were simulated from their extracted layouts (capacitance only), the other analog blocks and the logic's cells as schematics with junction areas, so signoff's own table calls these figures "on the schematic". The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). Rows marked with samples ran three fixed-seed mismatch samples at every corner. Min and max are over the corners and samples that the row runs; typ is the tt figure, or the range of the three tt samples.
+Every figure below is from one sign-off run, `signoff run signoff/modulator.toml` in the `.ci/run` of commit fd5eb93 on a clean clone (`doc/datasheet/values.csv` is that run's table of figures), unless a row names another run. `vq_polyphase` and `vq_selector` were simulated from their extracted layouts (capacitance only), the other analog blocks and the logic's cells as schematics with junction areas, so signoff's own table calls these figures "on the schematic". The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). Rows marked with samples ran three fixed-seed mismatch samples at every corner. Min and max are over the corners and samples that the row runs; typ is the tt figure, or the range of the three tt samples. The run ended in SIGNOFF PASS.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Status |
 |---|---|---|---|---|---|---|
-| Phase error after calibration | 2.44 GHz, samples | 0.21 | 1.10 to 1.29 | 1.41 (ff_cold, sample 2) | at most 5 deg | met |
-| Phase error with the code held at 10000 | 2.44 GHz, samples, reported beside the calibrated row | 0.39 | 4.20 to 4.35 | 4.35 (tt, sample 3) | | printed |
-| Phase error after calibration at the band edges | 2.40 and 2.48 GHz, tt | 0.89 | | 0.93 | at most 3 deg (stretch) | met |
-| Phase error after calibration at typical | 2.44 GHz, tt, samples | 1.10 | | 1.29 | at most 2 deg (stretch) | met |
-| Amplitude imbalance across the four symbols | | 0.19 dB | 0.80 dB | 0.80 dB (tt) | at most 1.5 dB | met |
-| Output power into 50 ohm, smallest symbol | | -17.29 dBm (ss_hot) | -15.72 dBm | -12.73 dBm | at least -15 dBm | not met |
-| S22 at 2.44 GHz, worst symbol | whole circuit | -19.11 dB | -18.61 dB | -14.62 dB (ff_cold) | at most -10 dB | met |
-| S22 of the selector alone | extracted, `signoff/selector.toml` in the same `.ci/run` | -18.68 dB | -18.22 dB | -14.40 dB (ff_cold) | at most -10 dB | met |
-| Enable to done, output within 1 dB of final | search in the loop | 0.994 us | 0.996 us | 1.001 us (ss_cold) | at most 1.2 us | met |
-| Active power | tt, 1.8 V, 27 C | | 34.2 mW | | at most 36 mW | met |
+| Phase error after calibration | 2.44 GHz, samples | 0.40 | 0.40 to 1.20 | 1.68 (ss_hot, sample 2) | at most 5 deg | met |
+| Phase error with the code held at 10000 | 2.44 GHz, samples, reported beside the calibrated row | 0.80 | 0.80 to 0.89 | 4.94 (ss_hot, sample 3) | | printed |
+| Phase error after calibration at the band edges | 2.40 and 2.48 GHz, tt | 0.54 | | 0.73 | at most 3 deg (stretch) | met |
+| Phase error after calibration at typical | 2.44 GHz, tt, samples | 0.40 | | 1.20 | at most 2 deg (stretch) | met |
+| Amplitude imbalance across the four symbols | | 0.17 dB | 0.17 dB | 0.63 dB (ss_hot) | at most 1.5 dB | met |
+| Output power into 50 ohm, smallest symbol | | -13.84 dBm (ss_hot) | -11.95 dBm | -9.60 dBm | at least -15 dBm | met |
+| S22 at 2.44 GHz, worst symbol | whole circuit | -18.63 dB | -18.48 dB | -15.23 dB (ff_cold) | at most -10 dB | met |
+| S22 of the selector alone | extracted, `signoff/selector.toml` in the same `.ci/run` | -18.94 dB | -18.61 dB | -14.77 dB (ff_cold) | at most -10 dB | met |
+| Enable to done, output within 1 dB of final | search in the loop | 0.994 us | 0.996 us | 1.000 us (ss_cold) | at most 1.2 us | met |
+| Active power | tt, 1.8 V, 27 C | | 34.9 mW | | at most 36 mW | met |
 | Power-down current | 105 C, 1.98 V, tt, ss and ff process, logic on transistors | 2.94 uA | 2.97 uA | 4.60 uA (ff) | at most 5 uA | met |
 | Logic's share of the power-down current | same runs, its own supply | 0.20 uA | 0.24 uA | 0.33 uA (ff) | | printed |
 | Logic leakage, OpenSTA report_power | ff_100C_1v95 Liberty, the kit's corner nearest 105 C and 1.98 V | | 0.57 uA | | | printed |
-| Trim authority, each way from code 10000 | samples | 8.35 deg (ss_cold, sample 1) | 9.87 to 9.95 deg | 10.73 deg | at least 8 deg | met |
-| Trim authority of the polyphase alone | extracted, `signoff/polyphase.toml` in the same `.ci/run` | 8.45 deg (ss_cold) | 9.98 deg | 10.75 deg | at least 8 deg | met |
-| Largest trim step | samples | 0.73 deg | 0.80 to 0.83 deg | 0.85 deg (ss_cold, sample 2) | at most 1 deg | met |
-| Detector gain at the comparator input | | 2.71 mV/deg (ss_hot) | 2.79 mV/deg | 3.67 mV/deg | at least 3 mV/deg | not met |
-| Detector null at the taps (project row) | samples | 0.00 deg | 0.01 to 0.32 deg | 0.32 deg (tt, sample 1) | at most 0.5 deg | met |
+| Trim authority, each way from code 10000 | samples | 8.62 deg (ss_cold, sample 3) | 9.79 to 10.01 deg | 10.32 deg | at least 8 deg | met |
+| Trim authority of the polyphase alone | extracted, `signoff/polyphase.toml` in the same `.ci/run` | 8.51 deg (ss_cold) | 9.74 deg | 10.02 deg | at least 8 deg | met |
+| Largest trim step | samples | 0.81 deg | 0.85 to 0.87 deg | 0.91 deg (ss_cold, sample 2) | at most 1 deg | met |
+| Detector gain at the comparator input | | 3.63 mV/deg (ss_hot) | 3.76 mV/deg | 5.00 mV/deg | at least 3 mV/deg | met |
+| Detector null at the taps (project row) | samples | 0.06 deg | 0.09 to 0.23 deg | 0.39 deg (ss_hot, sample 2) | at most 0.5 deg | met |
 | Comparator offset, sigma | 30 samples, tt | | 1.50 mV | | at most 2 mV | met |
 | Comparator input noise, rms (estimate) | `.noise`, model bench | 0.18 mV (ss_cold) | 0.24 mV | 0.26 mV (ss_hot) | | printed |
-| Reference start-up from `en` | samples | 143 ns | 153 to 158 ns | 205 ns (ss_cold, sample 1) | at most 320 ns | met |
+| Reference start-up from `en` | samples | 140 ns | 146 to 151 ns | 171 ns (ss_cold, sample 1) | at most 320 ns | met |
+| Reference start-up after `en` low for 200 ns (project row) | samples | 149 ns | 164 to 170 ns | 204 ns (ss_cold, sample 1) | at most 320 ns | met |
+| Reference start-up after `pd` high for 200 ns, `en` held (project row) | samples | 149 ns | 164 to 170 ns | 204 ns (ss_cold, sample 1) | at most 320 ns | met |
 | Calibrates and sends all four symbols | every corner, and tt alone | 1 | 1 | 1 | 1 | met |
-| Model against transistors, calibrated phase error at the taps | model bench through `signoff sim` on commit 51598fe | 0.37 deg | 0.77 deg | 0.77 deg (tt) | at most 1.5 deg | met |
+| Model against transistors, calibrated phase error at the taps | model bench | 0.20 deg | 0.20 deg | 0.58 deg (ss_cold) | at most 1.5 deg | met |
 | Logic bench failures, unknown outputs after reset, routing violations | RTL and the stock OpenROAD flow | | 0, 0, 0 | | 0 | met |
 | Setup or hold slack, 5 % derate | slow and fast Liberty corners | 0.091 ns (fast) | | 0.239 ns (slow) | at least 0 ns | met |
 
-Output power misses at ss_hot and tt and detector gain at ss_hot and tt. Both follow the level that reaches the taps (205 to 211 mV at ss_hot against the 243 mV that 3 mV/deg needs), and both stand open in `signoff/pending` with their recorded attempts. The openloop bench's level table at ss_hot over the samples reads bp and bn 264 to 274 mV, pair gates 68 to 70 mV, idle taps 205 to 211 mV, selected tap 157 to 162 mV, follower gate 109 to 113 mV and rf_out 42 to 44 mV. The calibrated phase error is read at rf_out over the four symbols, so it includes the opposite-symbol separations (within 1.4 degrees of 180 in the openloop bench), which the trim cannot correct.
+The output power and the detector gain follow the level that reaches the taps. The openloop bench's level table at ss_hot over the samples reads bp and bn 260 to 272 mV, pair gates 94 to 110 mV, idle taps 265 to 279 mV, selected tap 207 to 214 mV, follower gate 149 to 154 mV and rf_out 66 to 69 mV. The calibrated phase error is read at rf_out over the four symbols, so it includes the opposite-symbol separations (within 0.88 degrees of 180 in the openloop bench), which the trim cannot correct.
 
 At 105 C, 1.98 V the analog core draws 4.27 uA at ff and the logic 0.33 uA. The logic's share is its reset state with the clock running into the gate cell, so it includes the gate cell's own clock current. OpenSTA's figure is an average over states at 100 C and 1.95 V and reads higher than the simulated reset state.
 
@@ -105,19 +107,19 @@ The calibration is also described by a Python model (`model/vq_model.py`, descri
 
 | Corner | Fit residual, rms | Code, model and transistor search | Calibrated phase error at the taps, model and transistors | Agreement |
 |---|---|---|---|---|
-| tt | 0.014 deg | 21, 21 | 0.06, 0.83 deg | 0.77 deg |
-| ss_hot | 0.066 deg | 15, 15 | 0.37, 0.73 deg | 0.37 deg |
-| ss_cold | 0.020 deg | 16, 16 | 0.15, 0.72 deg | 0.57 deg |
-| ff_cold | 0.010 deg | 18, 18 | 0.08, 0.61 deg | 0.53 deg |
+| tt | 0.006 deg | 15, 15 | 0.40, 0.60 deg | 0.20 deg |
+| ss_hot | 0.055 deg | 8, 8 | 0.45, 0.86 deg | 0.41 deg |
+| ss_cold | 0.038 deg | 10, 9 | 0.20, 0.78 deg | 0.58 deg |
+| ff_cold | 0.007 deg | 13, 13 | 0.75, 0.97 deg | 0.21 deg |
 
-These are from the model bench through `signoff sim` on commit 51598fe, which compares the phase error at the taps. The model's opposite taps are exact negatives, so the transistors' tap separations (up to about 1.4 degrees off 180) set the difference; the I/Q skews agree within 0.1 degree. The wake bench's searches without mismatch in the sign-off run of commit 41b1754 ended on the same four codes. The records of `make model-records` on the same commit (1000 mismatch seeds and 10,000 random symbols per corner, model figures at the taps, `doc/model/records.json`):
+These are from the model bench in the same sign-off run. At ss_cold the model ends one code above the transistor search. Where the two codes agree, the I/Q skews agree within 0.07 degree, and the difference in phase error is the transistors' tap separations, because the model's opposite taps are exact negatives. The wake bench's searches without mismatch in the same run ended on the transistor search's four codes (15, 8, 9 and 13). The records of `make model-records` on the same commit (1000 mismatch seeds and 10,000 random symbols per corner, model figures at the taps, `doc/model/records.json`):
 
 | Corner | Phase error over the seeds, p50 / p99 / worst | Within one step of the best code | Out of range | EVM rms, nominal / p99 |
 |---|---|---|---|---|
-| tt | 0.63 / 1.76 / 2.40 deg | 90.7 % | 0 | 4.43 / 5.86 % |
-| ss_hot | 0.62 / 1.97 / 2.34 deg | 81.5 % | 0 | 0.73 / 2.21 % |
-| ss_cold | 0.52 / 1.74 / 1.96 deg | 93.6 % | 0 | 1.30 / 2.72 % |
-| ff_cold | 0.60 / 1.84 / 2.07 deg | 95.9 % | 0 | 2.40 / 3.23 % |
+| tt | 0.62 / 1.74 / 2.17 deg | 92.8 % | 0 | 0.81 / 2.13 % |
+| ss_hot | 0.71 / 1.86 / 2.25 deg | 75.5 % | 0 | 3.73 / 4.87 % |
+| ss_cold | 0.61 / 1.57 / 2.07 deg | 92.5 % | 0 | 2.83 / 3.83 % |
+| ff_cold | 0.73 / 1.68 / 1.93 deg | 96.3 % | 0 | 1.39 / 2.13 % |
 
 The model's phase error is taken at the taps and leaves out the opposite-symbol separations at rf_out, settling, and the selector's loading. Its EVM holds the taps' static phase and amplitude errors after calibration only.
 
@@ -125,10 +127,10 @@ The model's phase error is taken at the taps and leaves out the opposite-symbol 
 
 | Block | Bounding box | Area |
 |---|---|---|
-| vq_polyphase with its amplifiers | 142 x 206 um | 29313 um2 |
-| vq_selector with the driver | 242 x 100 um | 24245 um2 |
+| vq_polyphase with its amplifiers | 164 x 203 um | 33296 um2 |
+| vq_selector with the driver | 272 x 93 um | 25224 um2 |
 
-The areas are the drawn blocks' bounding boxes from `make layout` (sign-off run of commit 41b1754). The balun, the detector, the DAC, the bias and the logic are not drawn.
+The areas are the drawn blocks' bounding boxes from `make layout` (sign-off run of commit fd5eb93). The balun, the detector, the DAC, the bias and the logic are not drawn.
 
 ## Plots
 

@@ -70,7 +70,7 @@ A copy of the trim bench that also writes vtrim_i and vtrim_q was run at each co
 | ss_cold | 0.985 V, 9.5 mV | 2.59 mS/V, 0.948 V | 0.82 deg, -0.27 dB | 0.014 (0.026) deg | 11.31 / 11.32 deg | 0.92 / 0.91 deg | 0.05 dB |
 | ff_cold | 1.436 V, 10.4 mV | 2.97 mS/V, 1.401 V | 5.18 deg, -0.20 dB | 0.018 (0.042) deg | 11.11 / 11.07 deg | 0.89 / 0.91 deg | 0.11 dB |
 
-The model follows the sweep within 0.1 degree rms at every corner, and its authority and largest step within 0.16 degree. With the LVT balun and the strong-inversion reference (commit 41b1754) the model bench's fits read 0.010 to 0.066 degree rms (Model bench, below). The largest departure is at ss_hot, where the transistor curve bows by 0.2 degree at the ends of the range against the model's straight conductance law. There Von sits 135 mV below the bottom tap, so every shunt stays well above threshold, and the bow comes from what the square law leaves out (mobility degradation and the shunt's drain-source swing under the carrier). The chain's own skew differs by corner (0 to 5.2 degrees) because it carries whatever the ideal network's element values miss at that corner, the balun's imbalance and the amplifiers' phase among them.
+The model follows the sweep within 0.1 degree rms at every corner, and its authority and largest step within 0.16 degree. In the sign-off run of commit fd5eb93 the model bench's fits read 0.006 to 0.055 degree rms (Model bench, below). The largest departure is at ss_hot, where the transistor curve bows by 0.2 degree at the ends of the range against the model's straight conductance law. There Von sits 135 mV below the bottom tap, so every shunt stays well above threshold, and the bow comes from what the square law leaves out (mobility degradation and the shunt's drain-source swing under the carrier). The chain's own skew differs by corner (0 to 5.2 degrees) because it carries whatever the ideal network's element values miss at that corner, the balun's imbalance and the amplifiers' phase among them.
 
 ## Model bench
 
@@ -87,20 +87,20 @@ The search deck starts from the settled operating point at code 10000 with the c
 
 The model is fitted to the first three runs with the kit's resistor and capacitor corner and the temperature of the run, searches without noise and with the comparator's threshold at zero, and gives the taps at its final code. The calibrated phase error of both is the project's phase error read at the four taps (the largest deviation of an adjacent spacing from 90 degrees), and `agreement_deg` is the difference of the two. The bench prints both codes, both phase errors and both I/Q skews, and writes everything it read and fitted to `model_fit.json` in its run folder, which `model/records.py` reads. A simulation that fails, a missing output file, a search record whose final code does not follow its last decision, or a phase error that is not a number makes the bench exit non-zero.
 
-The model bench through `signoff sim` at the four corners without mismatch on commit 51598fe (polyphase and selector extracted, other blocks schematic, 15 CPU minutes for the four) read:
+The model bench in the sign-off run of the `.ci/run` of commit fd5eb93 (four corners without mismatch, polyphase and selector extracted, other blocks schematic) read:
 
 | Corner | Code, model / transistors | Calibrated phase error at the taps, model / transistors | Agreement | I/Q skew, model / transistors | Fit rms | Detector gain, null | Comparator noise (estimate) |
 |---|---|---|---|---|---|---|---|
-| tt | 21 / 21 | 0.06 / 0.83 deg | 0.77 deg | -0.06 / -0.08 deg | 0.014 deg | 2.79 mV/deg, -0.21 deg | 0.24 mV |
-| ss_hot | 15 / 15 | 0.37 / 0.73 deg | 0.37 deg | 0.37 / 0.42 deg | 0.066 deg | 2.71 mV/deg, +0.06 deg | 0.26 mV |
-| ss_cold | 16 / 16 | 0.15 / 0.72 deg | 0.57 deg | 0.15 / 0.24 deg | 0.020 deg | 3.67 mV/deg, -0.04 deg | 0.18 mV |
-| ff_cold | 18 / 18 | 0.08 / 0.61 deg | 0.53 deg | 0.08 / 0.05 deg | 0.010 deg | 3.30 mV/deg, -0.06 deg | 0.22 mV |
+| tt | 15 / 15 | 0.40 / 0.60 deg | 0.20 deg | 0.40 / 0.35 deg | 0.006 deg | 3.76 mV/deg, +0.08 deg | 0.24 mV |
+| ss_hot | 8 / 8 | 0.45 / 0.86 deg | 0.41 deg | 0.45 / 0.47 deg | 0.055 deg | 3.63 mV/deg, +0.25 deg | 0.26 mV |
+| ss_cold | 10 / 9 | 0.20 / 0.78 deg | 0.58 deg | 0.20 / 0.69 deg | 0.038 deg | 5.00 mV/deg, +0.11 deg | 0.18 mV |
+| ff_cold | 13 / 13 | 0.75 / 0.97 deg | 0.21 deg | 0.75 / 0.69 deg | 0.007 deg | 4.41 mV/deg, +0.05 deg | 0.22 mV |
 
-The search on transistors ends on the model's code at every corner, and so did the wake bench's searches without mismatch in the sign-off run of commit 41b1754, and the I/Q skews agree within 0.1 degree. The agreement is set by what the model leaves out: its opposite taps are exact negatives, while on transistors the 0/180 and 90/270 separations at the taps sit up to about 1.4 degrees off 180 (openloop bench), so the transistors' phase error at the taps exceeds their skew by half of that. The sign-off runs of commits 3536557 and 41b1754 compared the magnitudes of the I/Q skew, which leave the separations out, and read 0.02 to 0.13 degrees; the phase error is what the row names.
+The search on transistors ends on the model's code at tt, ss_hot and ff_cold, and one code below it at ss_cold (9 against 10). The wake bench's searches without mismatch in the same run ended on the transistor search's codes at all four corners. Where the codes agree, the I/Q skews agree within 0.07 degree. The agreement is then set by what the model leaves out: its opposite taps are exact negatives, while on transistors the 0/180 and 90/270 separations at the taps sit off 180, so the transistors' phase error at the taps exceeds their skew. At ss_cold the code of the transistor search adds half a degree of skew to that.
 
 ### Planted fault
 
-`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. In a scratch run of the model bench at tt on a copy of the tree of commit 3536557 with the patch applied, the detector's transfer with the comparator clock stopped moved little (gain 2.15 against 2.21 mV/deg, null -1.29 against -0.14 degrees), so the model predicted code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sat about 50 mV low at every decision, and the search on transistors ran to code 0 and 14.6 degrees of skew. In the sign-off run of commit 41b1754, which compared the I/Q skews, the fault entry read an agreement of 13.30 degrees at tt and 12.99 at ff_cold, where the search on transistors ran to code 0, and 1.88 at ss_hot and 1.37 at ss_cold, where it ended at code 16 against the model's 19, so `model_agreement` failed at three corners and the fault was caught.
+`tests/faults/lowpass_resistor_decade.patch` draws the p-side resistor of the detector's second low-pass section a decade long (l=459.5 in place of 45.95), a slip of one decimal place. In a scratch run of the model bench at tt on a copy of the tree of commit 3536557 with the patch applied, the detector's transfer with the comparator clock stopped moved little (gain 2.15 against 2.21 mV/deg, null -1.29 against -0.14 degrees), so the model predicted code 23 and 1.15 degrees. With the comparator clocked, its kick settles through ten times the resistance on one side, the comparator input sat about 50 mV low at every decision, and the search on transistors ran to code 0 and 14.6 degrees of skew. In the sign-off run of commit fd5eb93 the fault entry read an agreement of 3.96 to 9.48 degrees at the four corners (9.48 at ff_cold), so `model_agreement` failed at every corner and the fault was caught.
 
 ## Records
 
@@ -122,25 +122,25 @@ Each seed reports the calibrated skew and phase error at its final code, the amp
 
 ### Results
 
-The records in `doc/model/records.json` come from `make model-records` on commit 41b1754 (the model bench's runs at the four corners, comparator noise from its `.noise` estimate, 0.18 to 0.26 mV rms). They are model figures at the taps, for the nominal fit of each corner and over its 1000 seeds; `model/records.py` took about 17 s of one core.
+The records in `doc/model/records.json` come from `make model-records` on commit fd5eb93 (the model bench's runs at the four corners, comparator noise from its `.noise` estimate, 0.18 to 0.26 mV rms). They are model figures at the taps, for the nominal fit of each corner and over its 1000 seeds.
 
 | Corner | Nominal code (least skew) | Phase error, nominal | Phase error over 1000 seeds, p50 / p99 / worst | Within one step | Ended at 0 or 31 | Amplitude imbalance, nominal / worst seed | EVM rms, nominal / p99 / worst seed |
 |---|---|---|---|---|---|---|---|
-| tt | 21 (21) | 0.06 deg | 0.63 / 1.76 / 2.40 deg | 90.7 % | 0 | 0.77 / 1.12 dB | 4.43 / 5.86 / 6.66 % |
-| ss_hot | 15 (16) | 0.37 deg | 0.62 / 1.97 / 2.34 deg | 81.5 % | 0 | 0.11 / 0.48 dB | 0.73 / 2.21 / 3.01 % |
-| ss_cold | 16 (16) | 0.15 deg | 0.52 / 1.74 / 1.96 deg | 93.6 % | 0 | 0.22 / 0.50 dB | 1.30 / 2.72 / 2.99 % |
-| ff_cold | 18 (18) | 0.08 deg | 0.60 / 1.84 / 2.07 deg | 95.9 % | 0 | 0.42 / 0.68 dB | 2.40 / 3.23 / 4.16 % |
+| tt | 15 (15) | 0.40 deg | 0.62 / 1.74 / 2.17 deg | 92.8 % | 0 | 0.13 / 0.32 dB | 0.81 / 2.13 / 2.39 % |
+| ss_hot | 8 (9) | 0.45 deg | 0.71 / 1.86 / 2.25 deg | 75.5 % | 0 | 0.64 / 0.88 dB | 3.73 / 4.87 / 5.26 % |
+| ss_cold | 10 (10) | 0.20 deg | 0.61 / 1.57 / 2.07 deg | 92.5 % | 0 | 0.49 / 0.73 dB | 2.83 / 3.83 / 4.34 % |
+| ff_cold | 13 (14) | 0.75 deg | 0.73 / 1.68 / 1.93 deg | 96.3 % | 0 | 0.21 / 0.32 dB | 1.39 / 2.13 / 2.19 % |
 
-No fit failed and no seed ran away. The share within one step is lowest at ss_hot, where the comparator offset of 1.50 mV spans 0.55 degree at the detector's 2.71 mV/deg. The EVM follows the amplitude imbalance more than the phase error: at tt the search pulls the code five steps from mid-scale, and the trim's side effect on the amplitudes (about 0.1 dB a code, which the sweep confirms) leaves 0.77 dB at the calibrated code. The same records on commit 3536557, before the LVT balun and the strong-inversion reference, read 2.00 to 2.35 degrees at p99 and 67.5 to 93.9 % within one step.
+No fit failed and no seed ran away. The share within one step is lowest at ss_hot. The EVM follows the amplitude imbalance more than the phase error, and both are largest at ss_hot.
 
 | Corner | Phase error, code held, 2.40 / 2.44 / 2.48 GHz |
 |---|---|
-| tt | 0.16 / 0.06 / 0.03 deg |
-| ss_hot | 0.54 / 0.37 / 0.18 deg |
-| ss_cold | 0.30 / 0.15 / 0.02 deg |
-| ff_cold | 0.28 / 0.08 / 0.42 deg |
+| tt | 0.37 / 0.40 / 0.43 deg |
+| ss_hot | 0.69 / 0.45 / 0.20 deg |
+| ss_cold | 0.41 / 0.20 / 0.03 deg |
+| ff_cold | 0.44 / 0.75 / 1.04 deg |
 
-A search at each frequency ends on the same code except at ff_cold from 2.40 to 2.42 GHz, where it ends one code lower.
+A search at each frequency ends on the same code except at ss_hot at 2.48 GHz (one code lower), at ss_cold from 2.46 to 2.48 GHz (one code lower) and at ff_cold from 2.45 to 2.48 GHz (one code higher).
 
 ## Not modelled
 
