@@ -58,7 +58,7 @@ Open items and parts not built yet are listed with their reasons in `signoff/pen
 
 A wake run is 1.31 us of transient at a 17.1 ps step cap (1/(24 fc), ngspice 45, one thread), and the kit's transistor model is evaluated at every iteration for every transistor, static or not, so its cost follows the transistor count (integration notes, Simulation time). The `.ci/run` on commit fd5eb93 took 1815 s of wall time and 170 CPU minutes on this machine's 8 cores, with `make model-records` running beside it for its first ten minutes (modulator spec 1187 s and faults 476 s, polyphase and selector beside it on two cores). The host's speed is not the same from session to session, so wall times of runs in different sessions do not compare one to one.
 
-The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results, in `doc/modes.md`, are from commit 7455b90, before the polyphase, the selector and the trim reference's start-up were changed, and were not rerun on the present circuit: every restart landed on code 21, the code of the undisturbed search. The search without a carrier ends mid-scale with `cal_error` low, which is open.
+The mode changes (an `en` glitch mid-search, a second enable, `en` before `pd`, `pd` mid-search, no carrier) run on transistors at tt outside CI with `make modes`. Their recorded results, in `doc/modes.md`, are from commit fd5eb93: every restart lands on code 15, the code of the undisturbed search. The search without a carrier ends mid-scale with `cal_error` low, which is open.
 
 ## Using it
 
@@ -97,7 +97,7 @@ Tools that must be on the machine: `signoff` (the sign-off command, which runs e
 | 0 | 0 | idle: analog off, logic clocked and waiting |
 | 0 | 1 | wake-up, search, then transmit |
 
-The analog core is on while `pd` is low and either `en` or its synchronised copy `active` is high. `en` low clears the enable synchroniser asynchronously, so even a glitch between clock edges drops `active`. The code then returns to 10000, the counter and `done` clear, and the next high level of `en` starts a new calibration. A `pd` pulse with `en` held high does the same when `pd` falls. The trim DAC empties its reference's start-up nodes while the core is off, so after a sleep of any length the reference starts as it does on the first enable: within 204 ns after 200 ns of `en` low or `pd` high at every corner with mismatch, and within 221 ns after sleeps of 2 ns to 5 us without mismatch (`make restart`), before the search sets its first trial bit ten clock cycles after `en` (schematic runs, Bias, trim DAC and selector notes, Start-up). The `done` pin is the done flag gated by `active`, so it falls with `en` and rises only after the new search. The selector is unmuted by `done & !cal_error & en & !pd` inside the analog core.
+The analog core is on while `pd` is low and either `en` or its synchronised copy `active` is high. `en` low clears the enable synchroniser asynchronously, so even a glitch between clock edges drops `active`. The code then returns to 10000, the counter and `done` clear, and the next high level of `en` starts a new calibration. A `pd` pulse with `en` held high does the same when `pd` falls. The trim DAC empties its reference's start-up nodes while the core is off, so after a sleep of any length the reference starts from the state it has on the first enable: within 204 ns after 200 ns of `en` low or `pd` high at every corner with mismatch, and within 221 ns after sleeps of 2 ns to 5 us without mismatch (`make restart`), before the search sets its first trial bit ten clock cycles after `en` (schematic runs, Bias, trim DAC and selector notes, Start-up). The `done` pin is the done flag gated by `active`, so it falls with `en` and rises only after the new search. The selector is unmuted by `done & !cal_error & en & !pd` inside the analog core.
 
 Wake-up takes 25 clock cycles from `en`: two to synchronise, eight to settle the bias, the reference and the coupling capacitors with the code at 10000, and three per bit for the five bits (trial bit, two cycles of settling, decision). The StrongARM evaluates while `clk` is high, and the logic samples its latched decision at the next rising edge. `cmp` high means that t90 leads t0 by more than 90 degrees, which a higher code corrects, so the search keeps a trial bit on `cmp` high.
 

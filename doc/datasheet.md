@@ -49,7 +49,7 @@ vast-quadrature is a direct-digital QPSK modulator for the 2.4 GHz ISM band, har
 | 0 | 0 | idle: analog off, logic clocked and waiting |
 | 0 | 1 | wake-up, search, then transmit |
 
-The analog core is on while `pd` is low and either `en` or its synchronised copy `active` is high. `en` low clears the enable synchroniser at once, so a glitch between clock edges still restarts the calibration. When `active` falls the code returns to 10000 and `done` clears. A `pd` pulse with `en` held high restarts the calibration when `pd` falls. After a sleep of any length, by `en` or by `pd`, the trim reference starts as on the first enable, within 221 ns at every corner for sleeps of 2 ns to 5 us (`make restart`, schematic, without mismatch) and within 204 ns after 200 ns with mismatch (startup bench). The selector is unmuted by `done & !cal_error & en & !pd`. Without a carrier the search ends mid-scale with `cal_error` low (Mode changes on transistors), so a missing carrier is not flagged.
+The analog core is on while `pd` is low and either `en` or its synchronised copy `active` is high. `en` low clears the enable synchroniser at once, so a glitch between clock edges still restarts the calibration. When `active` falls the code returns to 10000 and `done` clears. A `pd` pulse with `en` held high restarts the calibration when `pd` falls. After a sleep of any length, by `en` or by `pd`, the trim reference starts from the state it has on the first enable, within 221 ns at every corner for sleeps of 2 ns to 5 us (`make restart`, schematic, without mismatch) and within 204 ns after 200 ns with mismatch (startup bench). The selector is unmuted by `done & !cal_error & en & !pd`. Without a carrier the search ends mid-scale with `cal_error` low (Mode changes on transistors), so a missing carrier is not flagged.
 
 ## Wake-up timing
 
