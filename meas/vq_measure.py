@@ -146,15 +146,17 @@ def symbols_in_order(phases):
     return all(abs(error) <= ORDER_TOLERANCE_DEG for error in spacing_errors(phases))
 
 
+def all_crossings(time, value, level, rising):
+    """Every time value crosses level in the given direction, linearly interpolated."""
+    above = value > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
+            for i in edges]
+
+
 def crossing_time(time, value, level, rising=True, after=None):
     """First time value crosses level in the given direction, linearly interpolated."""
-    above = value > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else \
-        np.flatnonzero(~above[1:] & above[:-1])
-    for index in edges:
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = value[index], value[index + 1]
-        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    for crossing in all_crossings(time, value, level, rising):
         if after is None or crossing >= after:
             return crossing
     return None
@@ -687,6 +689,10 @@ STARTUP_COLUMNS = ["en", "pd", "degeneration", "vdd"]
 STARTUP_TOLERANCE = 0.01
 STARTUP_FINAL_S = 50e-9
 STARTUP_GUARD_S = 2e-9
+# the settled degeneration node sits at 0.11 to 0.21 v over the corners, and code 24 puts 16 steps
+# of about 7 to 10 mv between the trim outputs, so a level under 50 mv is a reference or string
+# that never started
+STARTUP_LEVEL_MIN_V = 0.05
 RESTART_COLUMNS = STARTUP_COLUMNS + ["vtrim_i", "vtrim_q"]
 # the tree's pole is read between 2 and 4 ns after the code edge; the string's slow recovery
 # from the switches' charge is a few percent of a step and is left in the final value
@@ -734,11 +740,12 @@ def step_time_constant(time, value, edge, early=DAC_STEP_EARLY_S, late=DAC_STEP_
     return (late - early) / math.log(first / second)
 
 
-def settle_time(time, value, edge, stop, tolerance=STARTUP_TOLERANCE, final=STARTUP_FINAL_S):
-    """From edge to the last time value leaves the band of +-tolerance around its level at stop.
+def settle_time(time, value, edge, stop, tolerance=STARTUP_TOLERANCE, final=STARTUP_FINAL_S,
+                least=STARTUP_LEVEL_MIN_V):
+    """(time from edge to the last exit from the band of +-tolerance around the level at stop, level).
 
     The level is the mean over the last `final` before stop, over which the record may move by
-    half the band at most.
+    half the band at most, and its magnitude must reach `least`.
     """
     keep = (time >= edge) & (time <= stop)
     time, value = time[keep], value[keep]
@@ -747,26 +754,26 @@ def settle_time(time, value, edge, stop, tolerance=STARTUP_TOLERANCE, final=STAR
     tail = value[time >= stop - final]
     level = float(np.mean(tail))
     band = tolerance * abs(level)
-    if level == 0 or np.ptp(tail) > band / 2:
+    if abs(level) < least:
+        raise MeasureError(f"the level at the end of its window, {level:.4g} V, is below {least:.4g} V")
+    if np.ptp(tail) > band / 2:
         raise MeasureError("the level still moves at the end of its window")
     outside = np.flatnonzero(np.abs(value - level) > band)
     if len(outside) == 0:
-        return 0.0
+        return 0.0, level
     index = outside[-1]
     if index + 1 >= len(time):
         raise MeasureError("the level leaves its band at the end of its window")
     bound = level + band if value[index] > level else level - band
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
-    return t0 + (bound - v0) * (t1 - t0) / (v1 - v0) - edge
+    return t0 + (bound - v0) * (t1 - t0) / (v1 - v0) - edge, level
 
 
-def all_crossings(time, value, level, rising):
-    """Every time value crosses level in the given direction, linearly interpolated."""
-    above = value > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-    return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
-            for i in edges]
+def same_level(level, first, name, tolerance=STARTUP_TOLERANCE):
+    """A later start must settle where the first did, not at another operating point."""
+    if abs(level - first) > tolerance * abs(first):
+        raise MeasureError(f"{name} settled at {level:.4g} V, the first start at {first:.4g} V")
 
 
 def wake_starts(table):
@@ -809,7 +816,8 @@ def wake_starts(table):
 def startup_figures(table):
     """Start-up of the reference on the first enable, then after en low, then after pd high.
 
-    Each start is read from its edge to the next sleep, and must begin with the reference off.
+    Each start is read from its edge to the next sleep, must begin with the reference off and must
+    settle where the first start did.
     """
     starts = wake_starts(table)
     if [kind for _, kind, _, _ in starts] != ["first", "en_low", "pd_high"]:
@@ -818,27 +826,35 @@ def startup_figures(table):
     figures = {}
     names = (("settle_ns", "level_v"), ("restart_en_ns", "restart_en_level_v"), ("restart_pd_ns", "restart_pd_level_v"))
     for (name, level_name), (_, _, edge, end) in zip(names, starts):
-        stop = end - STARTUP_GUARD_S
-        level = float(np.mean(table["degeneration"][(time >= stop - STARTUP_FINAL_S) & (time <= stop)]))
+        settle, level = settle_time(time, table["degeneration"], edge, end - STARTUP_GUARD_S)
         if float(np.interp(edge, time, table["degeneration"])) > level / 2:
             raise MeasureError(f"the reference was not off before the start read as {name}")
-        figures[name] = settle_time(time, table["degeneration"], edge, stop) * 1e9
+        same_level(level, figures.get("level_v", level), name)
+        figures[name] = settle * 1e9
         figures[level_name] = level
     return figures
 
 
 def restart_figures(table):
-    """Settling of the reference and of the string's differential after each start, and the worst."""
+    """Settling of the reference and of the string's differential after each start, and the worst.
+
+    Every start must settle where the first one did.
+    """
     time = table["time"]
     difference = table["vtrim_q"] - table["vtrim_i"]
-    figures = {}
+    figures, first = {}, None
     for sleep, kind, edge, end in wake_starts(table):
         name = kind if sleep is None else f"{kind}_{round(sleep * 1e9)}ns"
         if f"{name}_ref_ns" in figures:
             raise MeasureError(f"two starts after the same sleep ({name})")
         stop = end - STARTUP_GUARD_S
-        figures[f"{name}_ref_ns"] = settle_time(time, table["degeneration"], edge, stop) * 1e9
-        figures[f"{name}_trim_ns"] = settle_time(time, difference, edge, stop) * 1e9
+        reference, reference_level = settle_time(time, table["degeneration"], edge, stop)
+        trim, trim_level = settle_time(time, difference, edge, stop)
+        first = first or (reference_level, trim_level)
+        same_level(reference_level, first[0], f"the reference after {name}")
+        same_level(trim_level, first[1], f"the string's differential after {name}")
+        figures[f"{name}_ref_ns"] = reference * 1e9
+        figures[f"{name}_trim_ns"] = trim * 1e9
     figures["ref_max_ns"] = max(value for key, value in figures.items() if key.endswith("_ref_ns"))
     figures["trim_max_ns"] = max(value for key, value in figures.items() if key.endswith("_trim_ns"))
     return figures

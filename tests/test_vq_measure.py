@@ -743,14 +743,16 @@ def test_settle_time_reads_a_known_exponential():
     time = uneven_time(1.2e-6, step=0.5e-9)
     value = reference_start(time, 100e-9, 0.17, 40e-9)
     # within 1 % after tau ln(100)
-    assert vm.settle_time(time, value, 100e-9, 1.1e-6) == pytest.approx(40e-9 * math.log(100), rel=0.01)
+    settle, level = vm.settle_time(time, value, 100e-9, 1.1e-6)
+    assert settle == pytest.approx(40e-9 * math.log(100), rel=0.01)
+    assert level == pytest.approx(0.17, rel=1e-3)
 
 
 def test_settle_time_counts_an_overshoot():
     # a jump to 20 % above the level that decays: inside the band after tau ln(20)
     time = uneven_time(1.2e-6, step=0.5e-9)
     value = np.where(time < 100e-9, 0.0, 0.17 * (1 + 0.2 * np.exp(-(time - 100e-9) / 30e-9)))
-    assert vm.settle_time(time, value, 100e-9, 1.1e-6) == pytest.approx(30e-9 * math.log(20), rel=0.01)
+    assert vm.settle_time(time, value, 100e-9, 1.1e-6)[0] == pytest.approx(30e-9 * math.log(20), rel=0.01)
 
 
 def test_settle_time_of_a_level_that_still_moves_fails():
@@ -759,6 +761,15 @@ def test_settle_time_of_a_level_that_still_moves_fails():
         vm.settle_time(time, reference_start(time, 100e-9, 0.17, 300e-9), 100e-9, 1.1e-6)
     with pytest.raises(vm.MeasureError):
         vm.settle_time(time, np.zeros_like(time), 100e-9, 1.1e-6)
+
+
+def test_settle_time_of_a_reference_that_never_starts_fails():
+    # a few millivolts of leakage, flat from the edge on, must not read as an instant start
+    time = uneven_time(1.2e-6, step=0.5e-9)
+    with pytest.raises(vm.MeasureError):
+        vm.settle_time(time, np.full_like(time, 0.004), 100e-9, 1.1e-6)
+    with pytest.raises(vm.MeasureError):
+        vm.settle_time(time, reference_start(time, 100e-9, 0.02, 20e-9), 100e-9, 1.1e-6)
 
 
 def write_startup(path, tau_first, tau_en, tau_pd, level=0.17, pd_first=False):
@@ -794,6 +805,16 @@ def test_startup_record_that_never_switches_off_fails(tmp_path):
     write_startup(tmp_path / "startup.dat", 30e-9, 60e-9, 45e-9)
     data = np.loadtxt(tmp_path / "startup.dat")
     data[:, 5] = np.where(data[:, 0] > 100e-9, 0.17, 0.0)
+    np.savetxt(tmp_path / "startup.dat", data)
+    with pytest.raises(vm.MeasureError):
+        vm.bench_figures("startup", str(tmp_path))
+
+
+def test_startup_that_settles_elsewhere_fails(tmp_path):
+    write_startup(tmp_path / "startup.dat", 30e-9, 60e-9, 45e-9)
+    data = np.loadtxt(tmp_path / "startup.dat")
+    restart = (data[:, 4] > 1.5e-6) & (data[:, 4] < 2.6e-6)
+    data[restart, 5] *= 0.8
     np.savetxt(tmp_path / "startup.dat", data)
     with pytest.raises(vm.MeasureError):
         vm.bench_figures("startup", str(tmp_path))
@@ -855,6 +876,16 @@ def test_restart_worst_in_both_orders(tmp_path):
     figures = vm.bench_figures("restart", str(tmp_path))
     assert figures["ref_max_ns"] == pytest.approx(80 * ln100, rel=0.02)
     assert figures["trim_max_ns"] == pytest.approx(40 * ln100, rel=0.02)
+
+
+def test_restart_that_settles_elsewhere_fails(tmp_path):
+    write_restart(tmp_path / "restart.dat", [("pd", 50e-9)], [(30e-9, 20e-9), (30e-9, 20e-9)])
+    data = np.loadtxt(tmp_path / "restart.dat")
+    second = data[:, 8] > 1.3e-6
+    data[second, 9] += 0.01
+    np.savetxt(tmp_path / "restart.dat", data)
+    with pytest.raises(vm.MeasureError):
+        vm.bench_figures("restart", str(tmp_path))
 
 
 def test_restart_record_that_begins_awake_or_never_wakes_fails(tmp_path):
